@@ -1,0 +1,22 @@
+wadosc ring stage gain at the dc equilibrium
+
+.include ../cells/wadosc.spice
+
+* the closed ring rests at its symmetric point, where a small current into p1
+* moves every node, so the slope from p2 to p3 is the loaded gain of stage 3
+.param vdd=1.2
+vdd vdd 0 {vdd}
+ven en_b 0 0
+vkick kick 0 0
+iinj 0 p1 0
+xcore vdd 0 en_b kick p1 p2 p3 q1 q2 q3 wadosc_core
+xbuf vdd 0 en_b kick q1 q2 q3 clk wadosc_buffer
+cload clk 0 20f
+
+.control
+set num_threads=1
+dc iinj -100n 100n 10n
+let stage_gain = -(v(p3)[20] - v(p3)[0])/(v(p2)[20] - v(p2)[0])
+print stage_gain
+.endc
+.end

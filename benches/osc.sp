@@ -1,0 +1,24 @@
+wadosc start-up, frequency, duty and current
+
+.include ../cells/wadosc.spice
+
+.param vdd=1.2
+vdd vdd 0 {vdd}
+ven enp 0 pwl(0 0 1u 0 1.01u {vdd})
+ren enp en 1k
+cload clk 0 20f
+xdut vdd 0 en clk wadosc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vdd en clk xdut.q1 xdut.q2 vdd#branch
+tran 2n 30u
+let vsup = v(vdd)
+let q1 = v(xdut.q1)
+let q2 = v(xdut.q2)
+let idd = -i(vdd)
+wrdata osc.txt vsup en clk q1 q2 idd
+.endc
+.end

@@ -1,0 +1,30 @@
+wadosc disable time-out with clk stuck high
+
+.include ../cells/wadosc.spice
+
+* clk is held high from outside, so only the time-out can end the enable; the
+* buffer still loads en_b and en_d but drives a clk node of its own
+.param vdd=1.2
+vdd vdd 0 {vdd}
+ven enp 0 pwl(0 0 1u 0 1.01u {vdd} 3u {vdd} 3.01u 0)
+ren enp en 1k
+vclk clkp 0 {vdd}
+rclk clkp clk 1k
+xenable vdd 0 en clk en_b en_d wadosc_enable
+xkick 0 en_b en_d kick wadosc_kick
+xcore vdd 0 en_b kick p1 p2 p3 q1 q2 q3 wadosc_core
+xbuf vdd 0 en_b kick q1 q2 q3 clkout wadosc_buffer
+cload clkout 0 20f
+
+.control
+set num_threads=1
+save vdd en en_b
+tran 5n 20u
+let half = v(vdd)[0]/2
+set vhalf = "$&half"
+meas tran en_fall when v(en)=$vhalf fall=1
+meas tran disable when v(en_b)=$vhalf rise=1 from=2u
+let timeout_us = (disable - en_fall)*1e6
+print timeout_us
+.endc
+.end

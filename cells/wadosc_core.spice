@@ -1,0 +1,36 @@
+.subckt wadosc_stage rail vss in out mid
+
+* load in two halves, mid-tap to the buffer
+xrtop rail mid vss rhigh w=0.5u l=85u b=0          ; 276k, whole load 551k sets 1.4 uA at tt
+xrbot mid out vss rhigh w=0.5u l=85u b=0
+
+* gain device
+xm1 out in vss vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* a long narrow device keeps the gain near 5 at tt, so ff_hot stays above 3
+
+* node capacitance
+xc1 out vss cap_cmim w=16u l=16u                    ; 386 fF, about 90% of the node
+
+* wiring
+xw1 out vss cparasitic c=3f
+xw2 mid vss cparasitic c=2f
+
+.ends
+
+.subckt wadosc_core vdd vss en_b kick p1 p2 p3 q1 q2 q3
+
+* header
+xmh rail en_b vdd vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xw1 rail vss cparasitic c=5f
+
+* ring
+x1 rail vss p3 p1 q1 wadosc_stage
+x2 rail vss p1 p2 q2 wadosc_stage
+x3 rail vss p2 p3 q3 wadosc_stage
+
+* kick on p1, equal dummies on p2 and p3
+xmk p1 kick vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmd2 p2 vss vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmd3 p3 vss vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+.ends

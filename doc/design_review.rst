@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan of wadosc was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and with trial simulations, and reported only faults that they could show. The table keeps each finding in short form, with the fix that the design carries and the bench, row or test that covers it. Rows are named as in ``signoff/wadosc.toml`` and its locked limits. Where the cover is not built yet, the entry says so and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The stage gain falls at the hot corners, not at ss_cold. A ring with a gain of 3 at tt drops below 2 at ff_hot, where it stops oscillating, while the locked gain row at ss_cold still passes.
+     - high
+     - The stage (NMOS 0.5/4 um, 551 kOhm load) is sized for a gain near 5 at tt, so ff_hot keeps about 3.4.
+     - ``loopgain`` bench, project row ``stage_gain`` at every corner and locked row ``loop_gain`` at ss_cold. The crossing ff at 1.08 V and 105 C is pending (``crossings``).
+   * - DR2
+     - With the tail gate at the replica level, the tail leaves saturation at the lower crossing of the taps at ss_cold.
+     - high
+     - The pair compares the load mid-taps, which lifts its common mode, and the tail runs in weak inversion from a low-density diode fed by a copy of the replica current.
+     - ``tail`` bench, locked row ``tail_headroom`` at ss_cold. Crossings pending.
+   * - DR3
+     - The mirror output's low level rides on the pair's common source and can sit above the first inverter's threshold, so clk rises early and the duty moves.
+     - high
+     - A PMOS common-source stage restores the low level before the inverters. The tail is sampled at the crossings of q1 and q2, where the buffer decides.
+     - ``osc`` bench (rows ``duty`` and ``first_edge``) at every corner, ``tail`` bench.
+   * - DR4
+     - One-sided limiting leaves a second harmonic on every tap, and a directly squared tap difference gives a duty of 43 to 47% before any mismatch.
+     - high
+     - The ring runs at 2 MHz and a divide-by-two on the buffer's rising edges makes clk, so the duty does not depend on the waveform.
+     - locked row ``duty`` with 20 mismatch samples at every corner.
+   * - DR5
+     - A capacitor sized from the small-signal formula puts tt near 1.3 MHz, and the low supply adds to the slow passives at ss_cold.
+     - high
+     - The capacitor is set from transient runs of the ring at the three corners, with tt centred near 1.00 MHz.
+     - locked rows ``freq_typ`` and ``freq``. Crossings pending.
+   * - DR6
+     - A tanh model with small-signal gain and fitted limits misses the transistor frequency by up to 31%, because the device sinks several times its bias current at the input's crest and then enters triode.
+     - high
+     - Stage current as a tanh of the input times a tanh of the drain voltage, fitted per corner.
+     - Not built yet: the model and its bench stand in ``signoff/pending`` (row ``model_freq``).
+   * - DR7
+     - At every disable the kick node is pulled far below ground and recovers slowly, so a re-enable soon after a disable gives a weak kick.
+     - medium
+     - An NMOS gated by en_b holds the kick node at vss while the macro is disabled. en_b rises before en_d falls.
+     - ``toggle`` bench (case ``short``, a 0.3 us disable) and project row ``reenable_first_edge`` at every corner.
+   * - DR8
+     - An asynchronous clamp cuts a runt when en falls shortly after a clk rise.
+     - medium
+     - The disable is taken only at a clk fall, with a time-out for a stuck clk.
+     - ``toggle`` bench (case ``late``, project row ``shortest_high``) and ``timeout`` bench (project row ``timeout``).
+   * - DR9
+     - The locked rows cost about 95 to 100 CPU minutes, and a fault aimed at the duty row would add about 63.
+     - medium
+     - ``osc`` stops at 30 us. Faults will aim at short benches.
+     - CPU time of ``osc`` and of the whole CI run, stated in the README.
+   * - DR10
+     - A loop-gain injection of 1 uA reads a gain of 1.2 where 100 nA reads 5.8.
+     - medium
+     - The injection is swept over plus and minus 100 nA.
+     - ``loopgain`` bench.
+   * - DR11
+     - The tail knee moves from 132 to 310 mV with the current taken as its reference.
+     - medium
+     - The knee is where the tail current falls 10% below its value at vdd/2, on a copy of the tail device at the same gate voltage.
+     - ``tail`` bench and the tests of ``scripts/measure.py``.
+   * - DR12
+     - Plain stages push by about 50%/V against the 5%/V of the stretch row.
+     - low
+     - None in this version. The row is printed and gates nothing.
+     - ``push`` bench, stretch row ``pushing``.
+   * - DR13
+     - The divider's reset releases while its rail is still rising and the taps are equal, so it can come up high and the first-edge row could never fail.
+     - high
+     - The divider is held in reset while en_b is high and until the kick has ended. The first edge counts only a clk rise that follows a crossing of q1 and q2.
+     - row ``first_edge`` at every corner and the tests of ``scripts/measure.py``.
+   * - DR14
+     - A level-sensitive disable lets clk rise and then clamps it a few ns later when en falls just before a clk rise.
+     - medium
+     - en is sampled on the falling edge of clk, and the time-out exceeds one clk period at ss_cold.
+     - ``toggle`` bench (cases ``before0``, ``before5`` and ``before10``), project rows ``shortest_high`` and ``timeout``.
+   * - DR15
+     - A fixed stimulus misses its case: a short en pulse that holds no clk fall is never taken, so no second kick happens and the re-enable row passes untested.
+     - medium
+     - en edges are placed from clk edges found earlier in the same deck, and the bench fails where en_b did not stay high for the time meant.
+     - ``toggle`` bench and the tests of ``scripts/measure.py``.
+
+Second review
+-------------
+
+A second reading of the plan and the specification gave the case below. It was worked by reading, and nothing was simulated for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR16
+     - The plan judges frequency, first edge and duty on the schematic macro, while the extracted core gets only a frequency row on its own. Layout coupling between q1 and q2 or unequal node loads could shrink the difference that the buffer sees, so that with mismatch it starts late or misses edges, and no row would contain the layout.
+     - high
+     - Once the core is drawn, ``signoff/wadosc.toml`` gives it its layout, so that ``osc`` runs the whole macro with the extracted core at all three corners and holds ``freq``, ``first_edge`` and ``duty`` (20 samples) to the locked limits there.
+     - Not built yet: pending row ``extracted_macro`` until the core is drawn.

@@ -1,0 +1,443 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import re
+import sys
+from collections import namedtuple
+from contextlib import contextmanager
+from pathlib import Path
+
+import numpy as np
+
+EDGES = 6
+SETTLE = 50e-9
+KNEE_SHARE = 0.9
+SAME_SUPPLY = 1e-3
+
+
+class MeasureError(Exception):
+    pass
+
+
+class SignalError(MeasureError):
+    pass
+
+
+@contextmanager
+def blame(path):
+    try:
+        yield
+    except SignalError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def us(seconds):
+    return f"{seconds * 1e6:.4g} us"
+
+
+# wrdata files
+
+class Table:
+    def __init__(self, path, names, values, lines):
+        self.path = path
+        self.names = names
+        self.values = values
+        self.lines = lines
+
+    def column(self, name):
+        found = [k for k, column in enumerate(self.names) if column == name]
+        if not found:
+            raise MeasureError(f"{self.path}: no column '{name}'")
+        values = self.values[:, found[0]]
+        if any(not np.array_equal(values, self.values[:, k]) for k in found[1:]):
+            raise MeasureError(f"{self.path}: two different columns are named '{name}'")
+        return values
+
+    def axis(self, name="time", strict=False):
+        values = self.column(name)
+        step = np.diff(values)
+        wrong = np.flatnonzero(step <= 0 if strict else step < 0)
+        if wrong.size:
+            row = wrong[0] + 1
+            raise MeasureError(
+                f"{self.path} line {self.lines[row]}: {name} goes from "
+                f"{values[row - 1]:.6g} to {values[row]:.6g}, it must rise")
+        return values
+
+    def supply(self):
+        vdd = float(np.median(self.column("vsup")))
+        if not vdd > 0:
+            raise MeasureError(f"{self.path}: vsup has a median of {vdd:.4g} V, a positive supply is needed")
+        return vdd
+
+
+def number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
+def unreadable(fields):
+    return next(field for field in fields if number(field) is None)
+
+
+def read_table(path):
+    try:
+        text = Path(path).read_text(encoding="utf-8", errors="replace")
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error.strerror})") from None
+
+    numbered = [(line, entry.split()) for line, entry in enumerate(text.splitlines(), 1) if entry.strip()]
+    if not numbered:
+        raise MeasureError(f"{path}: empty")
+    header_line, names = numbered[0]
+    if number(names[0]) is not None:
+        raise MeasureError(f"{path} line {header_line}: no column names, the file must start with a header")
+    if len(numbered) == 1:
+        raise MeasureError(f"{path}: header only, no data")
+
+    rows = []
+    for line, fields in numbered[1:]:
+        if len(fields) != len(names):
+            raise MeasureError(
+                f"{path} line {line}: {len(fields)} values where the header names {len(names)} columns")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path} line {line}: not a number: '{unreadable(fields)}'") from None
+
+    values = np.array(rows)
+    infinite = np.flatnonzero(~np.isfinite(values).all(axis=1))
+    if infinite.size:
+        line, fields = numbered[1 + infinite[0]]
+        raise MeasureError(f"{path} line {line}: not a number: '{unreadable(fields)}'")
+    return Table(str(path), names, values, [line for line, _ in numbered[1:]])
+
+
+# crossings and windows
+
+def crossings(x, y, level=0.0):
+    # samples that sit exactly on the level are skipped, so taps that are still
+    # exactly equal before the kick do not cross until they change sign
+    offset = y - level
+    signed = np.flatnonzero(offset != 0)
+    sign = np.sign(offset[signed])
+    change = np.flatnonzero(sign[1:] != sign[:-1])
+    before = signed[change]
+    after = signed[change + 1]
+    share = offset[before] / (offset[before] - offset[after])
+    return x[before] + share * (x[after] - x[before]), sign[change + 1] > 0
+
+
+def window(t, y, start, stop):
+    inside = slice(np.searchsorted(t, start, "right"), np.searchsorted(t, stop, "left"))
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
+    return times, values
+
+
+def average(t, y, start, stop):
+    times, values = window(t, y, start, stop)
+    return np.sum(np.diff(times) * (values[1:] + values[:-1])) / 2 / (stop - start)
+
+
+def first_outside(t, y, start, stop, level, above):
+    if start >= stop:
+        return None
+    times, values = window(t, y, start, stop)
+    hits = np.flatnonzero(values <= level if above else values >= level)
+    if not hits.size:
+        return None
+    k = hits[0]
+    if k == 0:
+        return start
+    share = (values[k - 1] - level) / (values[k - 1] - values[k])
+    return times[k - 1] + share * (times[k] - times[k - 1])
+
+
+# figures
+
+def enable_time(t, en, vdd, after=-math.inf):
+    times, rising = crossings(t, en, vdd / 2)
+    rises = times[rising & (times > after)]
+    if not rises.size:
+        where = "" if after == -math.inf else f" after {us(after)}"
+        raise SignalError(f"en never rises through vdd/2{where}")
+    return rises[0]
+
+
+def cycles(t, clk, vdd, after=-math.inf, where=""):
+    times, rising = crossings(t, clk, vdd / 2)
+    rises = times[rising & (times > after)]
+    falls = times[~rising]
+    if rises.size < EDGES:
+        raise SignalError(f"clk has {rises.size} rising edges{where}, {EDGES} are needed")
+    rises = rises[-EDGES:]
+    start, stop = rises[0], rises[-1]
+    high = sum(falls[np.searchsorted(falls, rise, "right")] - rise for rise in rises[:-1])
+    return start, stop, (EDGES - 1) / (stop - start), high / (stop - start)
+
+
+def high_pulses(times, rising, after):
+    return [times[k + 1] - times[k] for k in np.flatnonzero(rising[:-1] & (times[:-1] > after))]
+
+
+def first_edge(t, clk, q1, q2, vdd, after):
+    taps, _ = crossings(t, q1 - q2)
+    taps = taps[taps > after]
+    if not taps.size:
+        raise SignalError(f"q1 and q2 never cross after the enable at {us(after)}")
+    times, rising = crossings(t, clk, vdd / 2)
+
+    # a rise counts when clk was below 10% of vdd since the last fall and reaches
+    # 90% before it next falls, so a runt or a rise from a mid level is skipped
+    low_since = taps[0]
+    for k in np.flatnonzero(times > taps[0]):
+        if not rising[k]:
+            low_since = times[k]
+            continue
+        next_fall = times[k + 1] if k + 1 < times.size else math.inf
+        before = clk[np.searchsorted(t, low_since, "right"):np.searchsorted(t, times[k], "left")]
+        during = clk[np.searchsorted(t, times[k], "right"):np.searchsorted(t, next_fall, "left")]
+        if before.size and before.min() < 0.1 * vdd and during.size and during.max() >= 0.9 * vdd:
+            return times[k]
+    raise SignalError(f"clk makes no full-swing rise after q1 and q2 cross at {us(taps[0])}")
+
+
+def knee_voltage(vd, drain_current, vdd):
+    half = vdd / 2
+    if vd[-1] < half:
+        raise SignalError(f"vd stops at {vd[-1]:.4g} V, below vdd/2 = {half:.4g} V")
+    reference = np.interp(half, vd, drain_current)
+    if not reference > 0:
+        raise SignalError(f"id at vdd/2 is {reference:.4g} A, a positive drain current is needed")
+    where, _ = crossings(vd, drain_current, KNEE_SHARE * reference)
+    where = where[where < half]
+    if not where.size:
+        raise SignalError(f"id never falls below {KNEE_SHARE} of its {reference:.4g} A at vdd/2")
+    return where[-1]
+
+
+# subcommands
+
+def measure_osc(path):
+    table = read_table(path)
+    t = table.axis()
+    vdd = table.supply()
+    en, clk, q1, q2, idd = (table.column(name) for name in ("en", "clk", "q1", "q2", "idd"))
+
+    with blame(path):
+        enable = enable_time(t, en, vdd)
+        start, stop, frequency, duty = cycles(t, clk, vdd, enable, " after enable")
+        edge = first_edge(t, clk, q1, q2, vdd, enable)
+        current = average(t, idd, start, stop)
+        if not current > 0:
+            raise SignalError(
+                f"idd averages {current * 1e6:.4g} uA while running, but the supply must deliver current")
+        _, swing = window(t, q1, start, stop)
+
+    return {
+        "freq_mhz": frequency / 1e6,
+        "duty_pct": 100 * duty,
+        "first_edge_us": (edge - enable) * 1e6,
+        "idd_run_ua": current * 1e6,
+        "amplitude_mv": (swing.max() - swing.min()) * 1e3,
+    }
+
+
+def measure_push(paths):
+    if len(paths) != 3:
+        raise MeasureError(f"push needs three files, one for each supply, and got {len(paths)}")
+    runs = []
+    for path in paths:
+        table = read_table(path)
+        t = table.axis()
+        vdd = table.supply()
+        clk = table.column("clk")
+        with blame(path):
+            _, _, frequency, _ = cycles(t, clk, vdd)
+        runs.append((vdd, frequency, path))
+
+    runs.sort(key=lambda run: run[0])
+    for lower, upper in zip(runs, runs[1:]):
+        if upper[0] - lower[0] < SAME_SUPPLY:
+            raise MeasureError(
+                f"{lower[2]} and {upper[2]} have the same supply ({lower[0]:.4g} V), "
+                "three different supplies are needed")
+    (low_vdd, low, _), (_, mid, _), (high_vdd, high, _) = runs
+
+    return {
+        "freq_low_mhz": low / 1e6,
+        "freq_mid_mhz": mid / 1e6,
+        "freq_high_mhz": high / 1e6,
+        "pushing_pct_per_v": (high - low) / (high_vdd - low_vdd) / mid * 100,
+    }
+
+
+def measure_tail(tail_path, knee_path):
+    table = read_table(tail_path)
+    t = table.axis()
+    vdd = table.supply()
+    q1, q2, tail = (table.column(name) for name in ("q1", "q2", "tail"))
+    with blame(tail_path):
+        taps, _ = crossings(t, q1 - q2)
+        if taps.size < EDGES:
+            raise SignalError(f"q1 and q2 cross {taps.size} times, {EDGES} are needed")
+        tail_min = np.interp(taps[-EDGES:], t, tail).min()
+
+    sweep = read_table(knee_path)
+    vd = sweep.axis("vd", strict=True)
+    drain_current = sweep.column("id")
+    with blame(knee_path):
+        knee = knee_voltage(vd, drain_current, vdd)
+
+    return {
+        "tail_min_mv": tail_min * 1e3,
+        "knee_mv": knee * 1e3,
+        "margin_mv": (tail_min - knee) * 1e3,
+    }
+
+
+Case = namedtuple("Case", "name disable enable")
+
+
+def read_plan(directory):
+    path = Path(directory) / "toggle_plan.txt"
+    if not Path(directory).is_dir():
+        raise MeasureError(f"{directory}: no such directory")
+    try:
+        text = path.read_text(encoding="utf-8", errors="replace")
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+
+    cases = {}
+    for line, entry in enumerate(text.splitlines(), 1):
+        fields = entry.split()
+        if not fields:
+            continue
+        if len(fields) != 3:
+            raise MeasureError(f"{path} line {line}: expected CASE T_DISABLE T_ENABLE, found '{entry.strip()}'")
+        name, disable, enable = fields
+        if not re.fullmatch(r"[\w.-]+", name):
+            raise MeasureError(f"{path} line {line}: '{name}' cannot name a data file")
+        if name in cases:
+            raise MeasureError(f"{path} line {line}: case '{name}' is named twice")
+        for field in (disable, enable):
+            if field != "end" and number(field) is None:
+                raise MeasureError(f"{path} line {line}: not a number: '{field}'")
+        if disable == "end":
+            raise MeasureError(f"{path} line {line}: T_DISABLE must be a time")
+        case = Case(name, float(disable), None if enable == "end" else float(enable))
+        if case.enable is not None and case.enable < case.disable + SETTLE:
+            raise MeasureError(f"{path} line {line}: T_ENABLE must come at least 50 ns after T_DISABLE")
+        cases[name] = case
+
+    if not cases:
+        raise MeasureError(f"{path}: empty")
+    if "short" not in cases:
+        raise MeasureError(f"{path}: no case named 'short'")
+    if cases["short"].enable is None:
+        raise MeasureError(f"{path}: case 'short' must enable again, not run to the end")
+    return list(cases.values())
+
+
+def check_disable(t, en_b, vdd, enable, case):
+    half = vdd / 2
+    stop = t[-1] if case.enable is None else case.enable
+    meant = f"from {us(case.disable)} to " + ("the end" if case.enable is None else us(case.enable))
+    if case.disable <= enable:
+        raise SignalError(f"the disable at {us(case.disable)} comes before the first enable at {us(enable)}")
+    if t[-1] < max(stop, case.disable + SETTLE):
+        raise SignalError(f"the file ends at {us(t[-1])}, inside the disable meant {meant}")
+
+    # en_b is given 50 ns to follow each edge before it is held to its level
+    rose = first_outside(t, en_b, enable + SETTLE, case.disable, half, above=False)
+    if rose is not None:
+        raise SignalError(f"en_b rose above vdd/2 at {us(rose)}, before the clk fall at {us(case.disable)}")
+
+    start = case.disable + SETTLE
+    fell = first_outside(t, en_b, start, stop, half, above=True)
+    if fell is not None and fell <= start:
+        raise SignalError(f"en_b was still below vdd/2 at {us(start)}, 50 ns after the clk fall at {us(case.disable)}")
+    if fell is not None:
+        raise SignalError(f"en_b fell below vdd/2 at {us(fell)}, inside the disable meant {meant}")
+
+
+def measure_toggle(directory):
+    periods = []
+    highs = []
+    for case in read_plan(directory):
+        path = Path(directory) / f"toggle_{case.name}.txt"
+        table = read_table(path)
+        t = table.axis()
+        vdd = table.supply()
+        en, en_b, clk, q1, q2 = (table.column(name) for name in ("en", "en_b", "clk", "q1", "q2"))
+
+        with blame(path):
+            enable = enable_time(t, en, vdd)
+            check_disable(t, en_b, vdd, enable, case)
+            times, rising = crossings(t, clk, vdd / 2)
+            rises = times[rising & (times > enable) & (times <= case.disable)]
+            periods.extend(np.diff(rises))
+            highs.extend(high_pulses(times, rising, enable))
+            if case.name == "short":
+                again = enable_time(t, en, vdd, after=case.disable)
+                restart = first_edge(t, clk, q1, q2, vdd, again) - again
+
+    if not periods:
+        raise MeasureError(f"{directory}: no case has two clk rises between its enable and its disable")
+    if not highs:
+        raise MeasureError(f"{directory}: no case has a whole clk high pulse after enable")
+    period = float(np.median(periods))
+    shortest = min(highs)
+
+    return {
+        "period_ns": period * 1e9,
+        "shortest_high_ns": shortest * 1e9,
+        "shortest_high_pct": shortest / period * 100,
+        "first_edge_us": restart * 1e6,
+    }
+
+
+# command line
+
+def parse(argv):
+    parser = argparse.ArgumentParser(prog="measure.py", description="Figures from the wadosc bench data.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    osc = commands.add_parser("osc", help="frequency, duty, first edge, running current, tap amplitude")
+    osc.add_argument("file")
+    push = commands.add_parser("push", help="frequency pushing from three runs at different supplies")
+    push.add_argument("files", nargs="+")
+    tail = commands.add_parser("tail", help="tail headroom above the knee")
+    tail.add_argument("tail_file")
+    tail.add_argument("knee_file")
+    toggle = commands.add_parser("toggle", help="period, shortest high pulse and restart of the toggle cases")
+    toggle.add_argument("directory")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    args = parse(argv)
+    try:
+        if args.command == "osc":
+            figures = measure_osc(args.file)
+        elif args.command == "push":
+            figures = measure_push(args.files)
+        elif args.command == "tail":
+            figures = measure_tail(args.tail_file, args.knee_file)
+        else:
+            figures = measure_toggle(args.directory)
+    except MeasureError as error:
+        print(error, file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,318 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(SCRIPTS))
+
+import measure  # noqa: E402
+
+VDD = 1.2
+RAMP = 2e-9
+TAP_FREQUENCY = 2e6
+US = 1e-6
+
+
+# waveform builders
+
+def pulse(rise, fall, high=VDD, low=0.0):
+    return [(rise - RAMP / 2, low), (rise + RAMP / 2, high), (fall - RAMP / 2, high), (fall + RAMP / 2, low)]
+
+
+def train(first, period, widths):
+    points = []
+    for k, width in enumerate(widths):
+        points += pulse(first + k * period, first + k * period + width)
+    return points
+
+
+def grid(stop, *signals, step=1e-9):
+    # jittered steps as a simulator writes them, plus every corner of the
+    # piecewise-linear signals so that their crossings are exact
+    rng = np.random.default_rng(7)
+    t = np.cumsum(rng.uniform(0.5 * step, 1.5 * step, int(1.2 * stop / step) + 10))
+    corners = [time for points in signals for time, _ in points]
+    return np.unique(np.concatenate(([0.0], t[t < stop], corners, [stop])))
+
+
+def sample(t, points):
+    times, values = zip(*([(0.0, 0.0)] + sorted(points)))
+    return np.interp(t, times, values)
+
+
+def taps(t, runs, rest=0.0):
+    q1 = np.full_like(t, 0.6 + rest)
+    for start, stop in runs:
+        running = (t > start) & (t < stop)
+        q1[running] += 0.1 * np.sin(2 * np.pi * TAP_FREQUENCY * (t[running] - start))
+    return q1, np.full_like(t, 0.6)
+
+
+def write(path, **columns):
+    names = list(columns)
+    rows = len(columns["time"]) if "time" in columns else len(next(iter(columns.values())))
+    data = np.column_stack([np.broadcast_to(np.asarray(columns[name], float), (rows,)) for name in names])
+    np.savetxt(path, data, fmt="%.10e", delimiter="  ", header=" " + "  ".join(names), comments="")
+    return str(path)
+
+
+def run(capsys, *argv):
+    code = measure.main([str(arg) for arg in argv])
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def figures(out):
+    return {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
+
+
+# osc
+
+PERIOD = 1.0027e-6
+TRAIN = 2.5e-6
+EN_RISE = 1e-6
+ENABLE = EN_RISE + 5e-9
+TAP_START = 1.2e-6
+
+
+def osc_file(path, startup=(), duty=0.3, cycles=9, sign=1.0, drop=None, en_high=VDD):
+    clk = list(startup) + train(TRAIN, PERIOD, [duty * PERIOD] * cycles)
+    en = [(EN_RISE, 0.0), (EN_RISE + 10e-9, en_high)]
+    t = grid(TRAIN + cycles * PERIOD, clk, en)
+    q1, q2 = taps(t, [(TAP_START, np.inf)])
+    idd = 5e-6 + 2e-6 * np.sin(2 * np.pi * t / PERIOD) + 1e-3 * ((t > 1.0e-6) & (t < 1.1e-6))
+    columns = dict(time=t, vsup=VDD, en=sample(t, en), clk=sample(t, clk), q1=q1, q2=q2, idd=sign * idd)
+    columns.pop(drop, None)
+    return write(path, **columns)
+
+
+def test_osc_known_answers(tmp_path, capsys):
+    path = osc_file(tmp_path / "osc.txt", startup=pulse(1.3e-6, 1.4e-6))
+    code, out, err = run(capsys, "osc", path)
+    assert code == 0, err
+    result = figures(out)
+    assert result["freq_mhz"] == pytest.approx(1 / 1.0027, rel=1e-5)
+    assert result["duty_pct"] == pytest.approx(30.0, abs=0.01)
+    assert result["first_edge_us"] == pytest.approx((TRAIN - ENABLE) / US, abs=1e-4)
+    assert result["idd_run_ua"] == pytest.approx(5.0, rel=1e-4)
+    assert result["amplitude_mv"] == pytest.approx(200.0, abs=0.05)
+
+
+@pytest.mark.parametrize("startup, edge", [
+    (pulse(1.3e-6, 1.4e-6), TRAIN),
+    (pulse(1.5e-6, 1.6e-6), 1.5e-6),
+    (pulse(1.6e-6, 1.7e-6, high=0.72) + pulse(1.9e-6, 2.0e-6), 1.9e-6),
+    (pulse(1.6e-6, 1.7e-6) + pulse(1.9e-6, 2.0e-6, high=0.72), 1.6e-6),
+    (pulse(1.6e-6, 1.7e-6, high=0.72)[:3] + [(1.701e-6, 0.36), (1.899e-6, 0.36)] + pulse(1.9e-6, 2.0e-6)[1:], TRAIN),
+], ids=["rise before taps cross", "rise after taps cross", "runt then full", "full then runt", "rise from 30%"])
+def test_osc_first_edge(tmp_path, capsys, startup, edge):
+    code, out, err = run(capsys, "osc", osc_file(tmp_path / "osc.txt", startup=startup))
+    assert code == 0, err
+    assert figures(out)["first_edge_us"] == pytest.approx((edge - ENABLE) / US, abs=1e-4)
+
+
+def test_osc_duty_not_swapped(tmp_path, capsys):
+    code, out, _ = run(capsys, "osc", osc_file(tmp_path / "osc.txt", duty=0.7))
+    assert code == 0
+    assert figures(out)["duty_pct"] == pytest.approx(70.0, abs=0.01)
+
+
+# push
+
+def push_file(path, vdd, frequency):
+    period = 1 / frequency
+    clk = train(0.5e-6, period, [period / 2] * 8)
+    t = grid(0.5e-6 + 8 * period, clk)
+    return write(path, time=t, vsup=vdd, clk=sample(t, clk) * vdd / VDD)
+
+
+@pytest.mark.parametrize("low, high, pushing", [(0.95e6, 1.06e6, 45.8333), (1.06e6, 0.95e6, -45.8333)])
+def test_push_known_answer_and_sign(tmp_path, capsys, low, high, pushing):
+    files = [push_file(tmp_path / "mid.txt", 1.2, 1.0e6),
+             push_file(tmp_path / "high.txt", 1.32, high),
+             push_file(tmp_path / "low.txt", 1.08, low)]
+    code, out, err = run(capsys, "push", *files)
+    assert code == 0, err
+    result = figures(out)
+    assert result["freq_low_mhz"] == pytest.approx(low / 1e6, rel=1e-5)
+    assert result["freq_mid_mhz"] == pytest.approx(1.0, rel=1e-5)
+    assert result["freq_high_mhz"] == pytest.approx(high / 1e6, rel=1e-5)
+    assert result["pushing_pct_per_v"] == pytest.approx(pushing, rel=1e-4)
+
+
+# tail
+
+def tail_file(path, dip=None, cycles=5):
+    stop = cycles / TAP_FREQUENCY + 0.1e-6
+    notch = [] if dip is None else [(dip - 5e-9, 0.0), (dip, 0.04), (dip + 5e-9, 0.0)]
+    t = grid(stop, notch)
+    phase = 2 * np.pi * TAP_FREQUENCY * t
+    tail = 0.3 - 0.1 * np.sin(phase) ** 2 - (sample(t, notch) if notch else 0)
+    return write(path, time=t, vsup=1.08, q1=0.65 + 0.1 * np.sin(phase), q2=0.65 - 0.1 * np.sin(phase), tail=tail)
+
+
+def knee_file(path, notch=False, scale=1.0):
+    vd = np.linspace(0, 1.08, 1081)
+    drain_current = 1e-6 * np.minimum(vd / 0.1, 1) + 1e-7 * vd
+    if notch:
+        drain_current -= 0.3e-6 * np.clip(1 - np.abs(vd - 0.25) / 0.05, 0, 1)
+    return write(path, **{"v-sweep": vd, "vd": vd, "id": scale * drain_current})
+
+
+REFERENCE = 1e-6 + 1e-7 * 0.54
+KNEE = 0.9 * REFERENCE / 1.01e-5
+
+
+@pytest.mark.parametrize("dip, tail_min", [(None, 300.0), (1.25e-6, 260.0), (2.5e-6, 260.0), (1.0e-6, 300.0)],
+                         ids=["troughs ignored", "first of six", "last of six", "seventh from last ignored"])
+def test_tail_lowest_crossing(tmp_path, capsys, dip, tail_min):
+    code, out, err = run(capsys, "tail", tail_file(tmp_path / "tail.txt", dip), knee_file(tmp_path / "knee.txt"))
+    assert code == 0, err
+    result = figures(out)
+    assert result["tail_min_mv"] == pytest.approx(tail_min, abs=0.01)
+    assert result["knee_mv"] == pytest.approx(KNEE * 1e3, abs=0.01)
+    assert result["margin_mv"] == pytest.approx(tail_min - KNEE * 1e3, abs=0.02)
+
+
+def test_knee_takes_highest_crossing(tmp_path, capsys):
+    code, out, err = run(capsys, "tail", tail_file(tmp_path / "tail.txt"), knee_file(tmp_path / "knee.txt", notch=True))
+    assert code == 0, err
+    # on the rising side of the notch, id = 1e-6 + 1e-7 vd - 6e-6 (0.3 - vd)
+    knee = (0.9 * REFERENCE - 1e-6 + 1.8e-6) / (1e-7 + 6e-6)
+    assert figures(out)["knee_mv"] == pytest.approx(knee * 1e3, abs=0.01)
+
+
+# toggle
+
+DISABLE = 5.0e-6
+REENABLE = 5.3e-6
+
+
+def toggle_file(path, widths, disable, enable=None, en_b_drop=None, acts=True):
+    en = [(EN_RISE, 0.0), (EN_RISE + 10e-9, VDD), (disable - 0.3e-6, VDD), (disable - 0.29e-6, 0.0)]
+    on = [(EN_RISE + 10e-9, 0.0), (EN_RISE + 12e-9, VDD)]
+    if acts:
+        on += [(disable + 5e-9, VDD), (disable + 7e-9, 0.0)]
+    clk = pulse(0.5e-6, 0.505e-6) + train(1.5e-6, 1e-6, widths)
+    runs = [(TAP_START, disable)]
+    if enable is not None:
+        en += [(enable, 0.0), (enable + 10e-9, VDD)]
+        if acts:
+            on += [(enable + 10e-9, 0.0), (enable + 12e-9, VDD)]
+        clk += pulse(enable + 0.1e-6, enable + 0.25e-6) + train(enable + 0.5e-6, 0.7e-6, [0.35e-6] * 6)
+        runs.append((enable + 50e-9, np.inf))
+    if en_b_drop is not None:
+        on += [(en_b_drop, 0.0), (en_b_drop + 2e-9, VDD), (en_b_drop + 20e-9, VDD), (en_b_drop + 22e-9, 0.0)]
+    stop = enable + 4.9e-6 if enable is not None else disable + 1e-6
+    t = grid(stop, en, on, clk)
+    q1, q2 = taps(t, runs, rest=0.01)
+    return write(path, time=t, vsup=VDD, en=sample(t, en), en_b=VDD - sample(t, on), clk=sample(t, clk), q1=q1, q2=q2)
+
+
+def toggle_dir(directory, late_widths=(0.5e-6, 0.5e-6, 0.02e-6), en_b_drop=None, acts=True):
+    (directory / "toggle_plan.txt").write_text(
+        f"short {DISABLE:.6e} {REENABLE:.6e}\nlate {1.5e-6 + 2e-6 + late_widths[-1]:.6e} end\n")
+    toggle_file(directory / "toggle_short.txt", [0.5e-6] * 4, DISABLE, REENABLE, en_b_drop, acts)
+    toggle_file(directory / "toggle_late.txt", list(late_widths), 1.5e-6 + 2e-6 + late_widths[-1])
+    return directory
+
+
+@pytest.mark.parametrize("late_widths", [(0.5e-6, 0.3e-6, 0.02e-6), (0.5e-6, 0.02e-6, 0.3e-6)],
+                         ids=["narrow last", "narrow first"])
+def test_toggle_known_answers(tmp_path, capsys, late_widths):
+    code, out, err = run(capsys, "toggle", toggle_dir(tmp_path, late_widths))
+    assert code == 0, err
+    result = figures(out)
+    assert result["period_ns"] == pytest.approx(1000.0, abs=0.01)
+    assert result["shortest_high_ns"] == pytest.approx(20.0, abs=0.01)
+    assert result["shortest_high_pct"] == pytest.approx(2.0, abs=0.001)
+    assert result["first_edge_us"] == pytest.approx(0.495, abs=1e-4)
+
+
+# failures
+
+def missing_column(tmp_path):
+    return ["osc", osc_file(tmp_path / "osc.txt", drop="q2")]
+
+
+def few_edges(tmp_path):
+    return ["osc", osc_file(tmp_path / "osc.txt", cycles=3)]
+
+
+def no_enable(tmp_path):
+    return ["osc", osc_file(tmp_path / "osc.txt", en_high=0.0)]
+
+
+def returned_current(tmp_path):
+    return ["osc", osc_file(tmp_path / "osc.txt", sign=-1.0)]
+
+
+def knee_never_falls(tmp_path):
+    flat = write(tmp_path / "knee.txt", vd=np.linspace(0, 1.08, 109), id=np.full(109, 1e-6))
+    return ["tail", tail_file(tmp_path / "tail.txt"), flat]
+
+
+def knee_negative(tmp_path):
+    return ["tail", tail_file(tmp_path / "tail.txt"), knee_file(tmp_path / "knee.txt", scale=-1.0)]
+
+
+def tail_few_crossings(tmp_path):
+    return ["tail", tail_file(tmp_path / "tail.txt", cycles=2), knee_file(tmp_path / "knee.txt")]
+
+
+def en_b_drops(tmp_path):
+    return ["toggle", toggle_dir(tmp_path, en_b_drop=5.2e-6)]
+
+
+def disable_missed(tmp_path):
+    return ["toggle", toggle_dir(tmp_path, acts=False)]
+
+
+def equal_supplies(tmp_path):
+    return ["push", push_file(tmp_path / "a.txt", 1.2, 1e6), push_file(tmp_path / "b.txt", 1.2, 1e6),
+            push_file(tmp_path / "c.txt", 1.32, 1.1e6)]
+
+
+@pytest.mark.parametrize("argv, message", [
+    (lambda tmp_path: ["osc", tmp_path / "none.txt"], "none.txt: no such file"),
+    (lambda tmp_path: ["osc", CASES / "empty.txt"], "empty.txt: empty"),
+    (lambda tmp_path: ["osc", CASES / "header_only.txt"], "header_only.txt: header only, no data"),
+    (lambda tmp_path: ["osc", CASES / "garbled.txt"], "garbled.txt line 4: not a number: '5.0000000O0e-08'"),
+    (lambda tmp_path: ["osc", CASES / "truncated.txt"], "truncated.txt line 5: 4 values where the header names 7"),
+    (missing_column, "osc.txt: no column 'q2'"),
+    (few_edges, "osc.txt: clk has 3 rising edges after enable, 6 are needed"),
+    (no_enable, "osc.txt: en never rises through vdd/2"),
+    (returned_current, "osc.txt: idd averages -5 uA while running"),
+    (knee_never_falls, "knee.txt: id never falls below 0.9"),
+    (knee_negative, "knee.txt: id at vdd/2 is -1.054e-06 A"),
+    (tail_few_crossings, "tail.txt: q1 and q2 cross 4 times, 6 are needed"),
+    (en_b_drops, "toggle_short.txt: en_b fell below vdd/2 at 5.201 us, inside the disable meant from 5 us to 5.3 us"),
+    (disable_missed, "toggle_short.txt: en_b was still below vdd/2 at 5.05 us, 50 ns after the clk fall at 5 us"),
+    (equal_supplies, "have the same supply (1.2 V)"),
+], ids=["missing", "empty", "header only", "garbled", "truncated", "no column", "few edges", "no enable",
+        "returned current", "knee never falls", "knee sign", "few tap crossings", "en_b drops", "disable missed",
+        "equal supplies"])
+def test_failures(tmp_path, capsys, argv, message):
+    code, out, err = run(capsys, *argv(tmp_path))
+    assert code != 0
+    assert out == ""
+    assert message in err
+
+
+def test_command_line_prints_figures(tmp_path):
+    good = subprocess.run([sys.executable, SCRIPTS / "measure.py", "osc", osc_file(tmp_path / "osc.txt")],
+                          capture_output=True, text=True)
+    assert good.returncode == 0
+    assert good.stdout.splitlines()[0] == "freq_mhz = 0.997307"
+
+
+def test_command_line_fails():
+    bad = subprocess.run([sys.executable, SCRIPTS / "measure.py", "osc", CASES / "empty.txt"],
+                         capture_output=True, text=True)
+    assert bad.returncode != 0
+    assert bad.stdout == ""
+    assert bad.stderr.strip().endswith("empty.txt: empty")
