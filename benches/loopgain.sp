@@ -10,7 +10,7 @@ ven en_b 0 0
 vkick kick 0 0
 iinj 0 p1 0
 xcore vdd 0 en_b kick p1 p2 p3 q1 q2 q3 wadosc_core
-xbuf vdd 0 en_b kick q1 q2 q3 clk wadosc_buffer
+xbuf vdd 0 en_b vdd kick q1 q2 q3 clk wadosc_buffer
 cload clk 0 20f
 
 .control

@@ -14,20 +14,22 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd en clk
-foreach step low mid high
-  if $step eq low
-    alterparam scale = 0.9
-  end
-  if $step eq mid
-    alterparam scale = 1
-  end
-  if $step eq high
-    alterparam scale = 1.1
-  end
-  reset
-  tran 2n 16u
-  let vsup = v(vdd)
-  wrdata push_$step.txt vsup en clk
-end
+alterparam scale = 0.9
+reset
+tran 2n 16u
+let vsup = v(vdd)
+wrdata push_low.txt vsup en clk
+
+alterparam scale = 1
+reset
+tran 2n 16u
+let vsup = v(vdd)
+wrdata push_mid.txt vsup en clk
+
+alterparam scale = 1.1
+reset
+tran 2n 16u
+let vsup = v(vdd)
+wrdata push_high.txt vsup en clk
 .endc
 .end

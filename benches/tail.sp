@@ -12,13 +12,13 @@ xdut vdd 0 en clk wadosc
 * copy of the buffer's tail device, swept at the gate voltage of the running tail
 vgate gate 0 {vbias}
 vdrain drain 0 0
-xmcopy drain gate 0 0 sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmcopy drain gate 0 0 sg13_lv_nmos w=2u l=32u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vdd clk xdut.q1 xdut.q2 xdut.xbuf.tail xdut.xbuf.bias
+save vdd clk xdut.q1 xdut.q2 xdut.xbuf.tail xdut.xbuf.bias drain vdrain#branch
 tran 2n 20u
 let vsup = v(vdd)
 let q1 = v(xdut.q1)

@@ -13,7 +13,7 @@ rclk clkp clk 1k
 xenable vdd 0 en clk en_b en_d wadosc_enable
 xkick 0 en_b en_d kick wadosc_kick
 xcore vdd 0 en_b kick p1 p2 p3 q1 q2 q3 wadosc_core
-xbuf vdd 0 en_b kick q1 q2 q3 clkout wadosc_buffer
+xbuf vdd 0 en_b en_d kick q1 q2 q3 clkout wadosc_buffer
 cload clkout 0 20f
 
 .control

@@ -74,12 +74,15 @@ echo "late $disable end" >> toggle_plan.txt
 foreach lead 0 5 10
   if $lead eq 0
     alterparam tfall = $before0_fall
+    set name = toggle_before0.txt
   end
   if $lead eq 5
     alterparam tfall = $before5_fall
+    set name = toggle_before5.txt
   end
   if $lead eq 10
     alterparam tfall = $before10_fall
+    set name = toggle_before10.txt
   end
   reset
   tran 2n $other_stop
@@ -87,7 +90,7 @@ foreach lead 0 5 10
   let en_b = v(xdut.en_b)
   let q1 = v(xdut.q1)
   let q2 = v(xdut.q2)
-  wrdata toggle_before$lead.txt vsup en en_b clk q1 q2
+  wrdata $name vsup en en_b clk q1 q2
   echo "before$lead $disable end" >> toggle_plan.txt
 end
 .endc

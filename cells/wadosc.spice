@@ -11,7 +11,7 @@ xkick vss en_b en_d kick wadosc_kick
 
 * ring and buffer
 xcore vdd vss en_b kick p1 p2 p3 q1 q2 q3 wadosc_core
-xbuf vdd vss en_b kick q1 q2 q3 clk wadosc_buffer
+xbuf vdd vss en_b en_d kick q1 q2 q3 clk wadosc_buffer
 
 * routing estimates
 xw1 en_b vss cparasitic c=10f                       ; runs to every header

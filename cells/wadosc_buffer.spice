@@ -1,4 +1,4 @@
-.subckt wadosc_buffer vdd vss en_b kick q1 q2 q3 clk
+.subckt wadosc_buffer vdd vss en_b en_d kick q1 q2 q3 clk
 
 * headers
 * every pmos well sits on vdd, not on a switched rail, so no well floats while the
@@ -37,11 +37,16 @@ xmi1p sq restore rail_d vdd sg13_lv_pmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.9
 xmi2n sq_b sq vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xmi2p sq_b sq rail_d vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* reset while en_b is high or the kick is on
-xmr1 clear_n en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* reset until en_d is high and the kick is over
+xmr5 en_d_n en_d vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmr6 en_d_n en_d rail_d vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmr1 clear_n en_d_n vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmr2 clear_n kick vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xmr3 clear_n kick n1 vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmr4 n1 en_b rail_d vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmr4 n1 en_d_n rail_d vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* en_d rather than en_b, because en_d rises a few ns after en_b falls and a reset
+* on en_b let the divider go for that gap, long enough to cut a runt on clk after
+* a short disable, when the rail still held its old state
 * the wide kick input holds the reset until the kick is well below the threshold of
 * the kick device in the core, so the first buffer edge that counts comes from the ring
 
@@ -104,6 +109,7 @@ xw10 restore vss cparasitic c=2f
 xw11 sq vss cparasitic c=2f
 xw12 sq_b vss cparasitic c=2f
 xw13 clear_n vss cparasitic c=2f
+xw20 en_d_n vss cparasitic c=1f
 xw14 n2 vss cparasitic c=1f
 xw15 n3 vss cparasitic c=1f
 xw16 n4 vss cparasitic c=1f
