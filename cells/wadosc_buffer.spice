@@ -5,6 +5,8 @@
 * macro is disabled and no rail carries the well capacitance
 xmha rail_a en_b vdd vdd sg13_lv_pmos w=3u l=0.5u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xmhd rail_d en_b vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmza rail_a en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmzd rail_d en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * replica stage
 xrr1 rail_a rep_mid vss rhigh w=0.5u l=85u b=0

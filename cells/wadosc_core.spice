@@ -21,6 +21,8 @@ xw2 mid vss cparasitic c=2f
 
 * header
 xmh rail en_b vdd vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmz rail en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* the rail is pulled to vss while disabled, so no ring node is left to leakage
 xw1 rail vss cparasitic c=5f
 
 * ring
