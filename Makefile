@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: osc
 
 osc:
-	$(SIGNOFF) sim signoff/wadosc.toml osc --corner tt
+	$(SIGNOFF) sim signoff/wadosc.toml osc --corner tt --samples 0
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -49,8 +49,8 @@ xmr4 n1 en_d_n rail_d vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.2
 * en_d rather than en_b, because en_d rises a few ns after en_b falls and a reset
 * on en_b let the divider go for that gap, long enough to cut a runt on clk after
 * a short disable, when the rail still held its old state
-* the wide kick input holds the reset until the kick is well below the threshold of
-* the kick device in the core, so the first buffer edge that counts comes from the ring
+* the reset lets go at a kick of about 0.45 V, 25 to 70 ns before the kick device
+* frees p1, while sq_b is still static, so the first counted edge comes from the ring
 
 * divide-by-two, edge-triggered on the rise of sq_b
 xmd1 n2 n5 n15 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u

@@ -65,14 +65,15 @@ xm40 run run_n vdd vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u p
 xm41 en_b run vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xm42 en_b run vdd vdd sg13_lv_pmos w=1.2u l=0.3u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 
-* en_d a few ns after en_b
-xm43 delay1 en_b vss vss sg13_lv_nmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* en_d rises a few ns after en_b falls, and falls at once when en_b rises
+xm43 delay1 en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xm44 delay1 en_b vdd vdd sg13_lv_pmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xm45 delay2 delay1 vss vss sg13_lv_nmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm46 delay2 delay1 vdd vdd sg13_lv_pmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm46 delay2 delay1 vdd vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xm47 en_d delay2 vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xm48 en_d delay2 vdd vdd sg13_lv_pmos w=1.2u l=0.3u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-* the kick reset on en_b lets go before en_d rises, and takes hold before en_d falls
+* the kick reset on en_b must let go before en_d rises and hold before en_d falls,
+* also for an en_b pulse of a few ns, or the kick node is driven below vss
 
 * wiring
 xw1 m_n vss cparasitic c=1f

@@ -55,7 +55,7 @@ The plan of wadosc was reviewed before design work by reviewers who had no part 
    * - DR9
      - The locked rows cost about 95 to 100 CPU minutes, and a fault aimed at the duty row would add about 63.
      - medium
-     - ``osc`` stops at 30 us. Faults will aim at short benches.
+     - ``osc`` stops at 30 us. Faults will aim at short benches. One ``osc`` run takes 29 to 50 s of CPU, above the plan's 30 s, because the kit's MOS models need a charge tolerance of 1e-15 to get through the logic edges (``doc/notes/charge-tolerance.md``).
      - CPU time of ``osc`` and of the whole CI run, stated in the README.
    * - DR10
      - A loop-gain injection of 1 uA reads a gain of 1.2 where 100 nA reads 5.8.
@@ -75,8 +75,8 @@ The plan of wadosc was reviewed before design work by reviewers who had no part 
    * - DR13
      - The divider's reset releases while its rail is still rising and the taps are equal, so it can come up high and the first-edge row could never fail.
      - high
-     - The divider is held in reset while en_b is high and until the kick has ended. The first edge counts only a clk rise that follows a crossing of q1 and q2.
-     - row ``first_edge`` at every corner and the tests of ``scripts/measure.py``.
+     - The divider is held in reset until en_d is high and the kick node is low. Every switched rail is pulled to vss while disabled. The first edge counts only a clk rise that follows a crossing of q1 and q2.
+     - row ``first_edge`` at every corner, ``toggle`` bench (case ``short``) and the tests of ``scripts/measure.py``.
    * - DR14
      - A level-sensitive disable lets clk rise and then clamps it a few ns later when en falls just before a clk rise.
      - medium
@@ -107,3 +107,26 @@ A second reading of the plan and the specification gave the case below. It was w
      - high
      - Once the core is drawn, ``signoff/wadosc.toml`` gives it its layout, so that ``osc`` runs the whole macro with the extracted core at all three corners and holds ``freq``, ``first_edge`` and ``duty`` (20 samples) to the locked limits there.
      - Not built yet: pending row ``extracted_macro`` until the core is drawn.
+
+Review of the first transistor-level design
+-------------------------------------------
+
+Four changes were made to the plan while the blocks were first built: the enable as two set-dominant NOR latches with a time-out, the divider as an edge-triggered six-NAND flip-flop whose reset takes en_d (a new port of the buffer), PMOS wells in the buffer on vdd, and NMOS pull-downs on the switched rails. They were reviewed in the same way, on single blocks at tt, ss_cold and ff_hot, and the review found one fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR17
+     - en falls 20 ns before a clk fall and rises again 3 to 5 ns after it. en_b is high for only 1.5 to 3 ns, en_d falls after en_b has dropped, and the kick node is driven to -0.83 to -0.88 V at tt, so the next kick reaches only 0.17 to 0.47 V. clk stayed clean in that run.
+     - low
+     - en_d now falls at once when en_b rises and rises a few ns after en_b falls, and the kick reset is 1 um wide. The same sweep then gave -0.55 V and a next kick of 0.64 V for a 1.5 ns pulse, and -0.14 V and 1.02 V from 3.8 ns on (enable and kick blocks at tt).
+     - Block run only. A ``toggle`` case with such a pulse is not built yet (pending row ``toggle_blip``).
+
+The review also worked these cases, which held: the disabled current at ff_hot (34 nA from single-block operating points), the time-out at the three corners (3.0 to 4.7 us) and at ff, 1.32 V and -40 C (2.03 us), a reset released while sq_b is high, and the order of the divider reset and the ring release, where the reset lets go 25 to 70 ns before the kick device frees p1 while sq_b is still static.
+
