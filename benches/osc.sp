@@ -14,7 +14,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd en clk xdut.q1 xdut.q2 vdd#branch
-tran 2n 30u
+tran 2n 16u
 let vsup = v(vdd)
 let q1 = v(xdut.q1)
 let q2 = v(xdut.q2)

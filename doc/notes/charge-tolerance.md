@@ -4,4 +4,4 @@ With the wells on vdd and the rails pulled down while disabled, `osc` still stop
 
 The options tried at tt were reltol 1e-3 and 1e-4, abstol, vntol, gmin, rshunt, maxord 2, itl4 100, trap, KLU and a maximum step of 1 or 5 ns. Only a tighter truncation control ran through: chgtol 1e-15 (or 1e-16, or trtol 1), with reltol 1e-4 and gear. With chgtol 1e-15 every bench ran at tt, ss_cold and ff_hot (direct ngspice runs of each deck with the signoff corner headers).
 
-`signoff/wadosc.toml` therefore sets `method=gear reltol=1e-4 chgtol=1e-15` for every simulation. The price is CPU time: one `osc` run takes 29 s at ss_cold, 32 to 38 s at tt and 41 to 50 s at ff_hot, above the plan's 30 s. A larger step (tstep 5 ns or tmax 10 ns) brought the failures back.
+`signoff/wadosc.toml` therefore sets `method=gear reltol=1e-4 chgtol=1e-15` for every simulation. The price is CPU time: a 30 us `osc` run took 29 s at ss_cold, 32 to 38 s at tt and 41 to 50 s at ff_hot, above the plan's 30 s. A larger step (tstep 5 ns or tmax 10 ns) brought the failures back, so `osc` now stops at 16 us, which still leaves more than 8 clk periods at ss_cold after the first edge. It then took 16 s at ss_cold, 22 s at tt and 26 s at ff_hot (direct ngspice runs of `benches/osc.sp` with the signoff corner headers, three at a time on this machine).
