@@ -10,7 +10,9 @@ ven en_b 0 0
 vkick kick 0 0
 iinj 0 p1 0
 xcore vdd 0 en_b kick p1 p2 p3 q1 q2 q3 wadosc_core
-xbuf vdd 0 en_b vdd kick q1 q2 q3 clk wadosc_buffer
+* en_d low holds the divider in reset, because at the rest point q1 equals q2 and a
+* free divider behind the balanced pair has no single operating point
+xbuf vdd 0 en_b 0 kick q1 q2 q3 clk wadosc_buffer
 cload clk 0 20f
 
 .control

@@ -9,12 +9,16 @@ ren enp en 1k
 cload clk 0 20f
 xdut vdd 0 en clk wadosc
 
+* the macro starts disabled, and its switched rails at vss are the start that the
+* operating point needs at ss_cold with mismatch
+.nodeset v(xdut.xcore.rail)=0 v(xdut.xbuf.rail_a)=0 v(xdut.xbuf.rail_d)=0
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd en clk xdut.q1 xdut.q2 vdd#branch
-tran 2n 16u
+tran 5n 14u
 let vsup = v(vdd)
 let q1 = v(xdut.q1)
 let q2 = v(xdut.q2)

@@ -16,6 +16,10 @@ xcore vdd 0 en_b kick p1 p2 p3 q1 q2 q3 wadosc_core
 xbuf vdd 0 en_b en_d kick q1 q2 q3 clkout wadosc_buffer
 cload clkout 0 20f
 
+* the macro starts disabled, and its switched rails at vss are the start that the
+* operating point needs at ss_cold with mismatch
+.nodeset v(xcore.rail)=0 v(xbuf.rail_a)=0 v(xbuf.rail_d)=0
+
 .control
 set num_threads=1
 save vdd en en_b

@@ -55,7 +55,7 @@ The plan of wadosc was reviewed before design work by reviewers who had no part 
    * - DR9
      - The locked rows cost about 95 to 100 CPU minutes, and a fault aimed at the duty row would add about 63.
      - medium
-     - Faults will aim at short benches. The kit's MOS models need a charge tolerance of 1e-15 to get through the logic edges, which made a 30 us ``osc`` run take 29 to 50 s of CPU, so ``osc`` stops at 16 us and takes 16 to 26 s (``doc/notes/charge-tolerance.md``).
+     - Faults will aim at short benches. The kit's MOS models need a charge tolerance of 1e-16 to get through the flip-flop edges, which made a 30 us ``osc`` run too slow, so ``osc`` stops at 14 us with a 5 ns step and takes 16 to 27 s (``doc/notes/charge-tolerance.md``).
      - CPU time of ``osc`` and of the whole CI run, stated in the README.
    * - DR10
      - A loop-gain injection of 1 uA reads a gain of 1.2 where 100 nA reads 5.8.

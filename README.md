@@ -51,7 +51,7 @@ make          # runs osc at tt on the schematic and prints its figures
 make check    # what CI runs: the tests of scripts/, signoff run on each configuration, the pending list
 ```
 
-`make check` took CITIME on this machine (8 cores). One `osc` run of 16 us takes 16 to 26 s of CPU. Every simulation runs with a charge tolerance of 1e-15, without which the kit's MOS models stop at logic edges (doc/notes/charge-tolerance.md).
+`make check` took CITIME on this machine (8 cores). One `osc` run of 14 us takes 16 to 27 s of CPU. Every simulation runs with a charge tolerance of 1e-16, without which the kit's MOS models stop at flip-flop edges (doc/notes/charge-tolerance.md).
 
 ## Tools
 

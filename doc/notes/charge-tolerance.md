@@ -1,7 +1,7 @@
 # Charge tolerance for MOS logic transients
 
-With the wells on vdd and the rails pulled down while disabled, `osc` still stopped with "timestep too small" at random buffer edges (between 2.5 and 25 us at tt). The failure moved with every change of options and sizes, and ngspice named a node that only drives gates (en or clk), which points at an internal node of a device model rather than at a node of the circuit.
+With the wells on vdd and the rails pulled down while disabled, `osc` still stopped with "timestep too small" at random buffer edges (between 2.5 and 25 us at tt). The failure moved with every change of options and sizes, and ngspice named a node that only drives gates (en or clk). The same failure came from the divide-by-two alone, a six-NAND flip-flop on an ideal supply clocked by a sine through 1 kOhm, within 5 us at tt, and from a transmission-gate flip-flop built for comparison. A NAND SR latch, a NAND3 and an inverter chain ran through 30 us. The trouble is therefore the regenerative edge of a flip-flop with the kit's MOS models, not a node of this circuit.
 
-The options tried at tt were reltol 1e-3 and 1e-4, abstol, vntol, gmin, rshunt, maxord 2, itl4 100, trap, KLU and a maximum step of 1 or 5 ns. Only a tighter truncation control ran through: chgtol 1e-15 (or 1e-16, or trtol 1), with reltol 1e-4 and gear. With chgtol 1e-15 every bench ran at tt, ss_cold and ff_hot (direct ngspice runs of each deck with the signoff corner headers).
+The options tried at tt were reltol 1e-3 and 1e-4, abstol, vntol, gmin, rshunt, maxord 2, itl4 100, bypass off, trap, KLU and a maximum step of 1 or 5 ns. Only a tighter truncation control ran through (chgtol, or trtol 1). With chgtol 1e-15, the first whole sign-off run still lost 8 of 60 `osc` runs (6 of the 20 mismatch samples at ss_cold, 2 at tt) and the `timeout` run at ss_cold. Those nine decks all ran through with chgtol 1e-16, as did 24 runs of the two flip-flops at tt, ss_cold and ff_hot with four clock frequencies and a step of 2 or 5 ns, where chgtol 1e-15 lost 3 of 8.
 
-`signoff/wadosc.toml` therefore sets `method=gear reltol=1e-4 chgtol=1e-15` for every simulation. The price is CPU time: a 30 us `osc` run took 29 s at ss_cold, 32 to 38 s at tt and 41 to 50 s at ff_hot, above the plan's 30 s. A larger step (tstep 5 ns or tmax 10 ns) brought the failures back, so `osc` now stops at 16 us, which still leaves more than 8 clk periods at ss_cold after the first edge. It then took 16 s at ss_cold, 22 s at tt and 26 s at ff_hot (direct ngspice runs of `benches/osc.sp` with the signoff corner headers, three at a time on this machine).
+`signoff/wadosc.toml` therefore sets `method=gear reltol=1e-4 chgtol=1e-16` for every simulation. To keep one `osc` run within 30 s of CPU, `osc` stops at 14 us with a 5 ns step, which still leaves 6 clk periods after the first edge at ss_cold. It then took 16 s at ss_cold, 23 s at tt and 27 s at ff_hot (direct ngspice runs of `benches/osc.sp` with the signoff corner headers), and the frequency moved by less than 0.1% against a 2 ns step.
