@@ -9,9 +9,7 @@ ren enp en 1k
 cload clk 0 20f
 xdut vdd 0 en clk wadosc
 
-* the macro starts disabled, and its switched rails at vss are the start that the
-* operating point needs at ss_cold with mismatch
-.nodeset v(xdut.xcore.rail)=0 v(xdut.xbuf.rail_a)=0 v(xdut.xbuf.rail_d)=0
+.include disabled_start.inc
 
 .control
 set num_threads=1

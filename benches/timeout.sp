@@ -2,8 +2,8 @@ wadosc disable time-out with clk stuck high
 
 .include ../cells/wadosc.spice
 
-* clk is held high from outside, so only the time-out can end the enable; the
-* buffer still loads en_b and en_d but drives a clk node of its own
+* clk is held high from outside, so only the time-out can end the enable. The buffer
+* still loads en_b, en_d and kick, and drives a clk node of its own.
 .param vdd=1.2
 vdd vdd 0 {vdd}
 ven enp 0 pwl(0 0 1u 0 1.01u {vdd} 3u {vdd} 3.01u 0)
@@ -16,9 +16,14 @@ xcore vdd 0 en_b kick p1 p2 p3 q1 q2 q3 wadosc_core
 xbuf vdd 0 en_b en_d kick q1 q2 q3 clkout wadosc_buffer
 cload clkout 0 20f
 
-* the macro starts disabled, and its switched rails at vss are the start that the
-* operating point needs at ss_cold with mismatch
+* disabled state with clk high, as the start of the operating point
 .nodeset v(xcore.rail)=0 v(xbuf.rail_a)=0 v(xbuf.rail_d)=0
+.nodeset v(en_b)={vdd} v(en_d)=0 v(kick)=0
+.nodeset v(xenable.run_n)={vdd} v(xenable.run)=0 v(xenable.m_n)={vdd} v(xenable.m)=0
+.nodeset v(xenable.hold_m)=0 v(xenable.hold_r)=0 v(xenable.clear)=0
+.nodeset v(xenable.go)=0 v(xenable.go_n)={vdd} v(xenable.timer)=0
+.nodeset v(xenable.expired_n)={vdd} v(xenable.expired)=0
+.nodeset v(xenable.delay1)=0 v(xenable.delay2)={vdd}
 
 .control
 set num_threads=1

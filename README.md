@@ -4,19 +4,23 @@ wadosc
 wadosc is a 1 MHz housekeeping clock macro for power-management chips on IHP SG13G2. It runs from 1.08 to 1.32 V on sg13_lv devices over -40 to 105 C, draws a few microamperes, and needs no bias or reference from outside. A three-stage RC ring of NMOS common-source stages runs at 2 MHz. A differential buffer compares two ring taps, so its threshold follows the ring's own level, and a divide-by-two gives a clock of 50% duty. The enable opens PMOS headers in every current path and starts the ring with a one-shot kick.
 
 ```
- en --> wadosc_enable --en_b--+-------------------------+----------------+
-            ^   |             |                         |                |
-            |   +--en_d--> wadosc_kick --kick--+        |                |
-            |   |                              v        v                v
-            |   |         +------------- wadosc_core ------------+  +-- wadosc_buffer --+
-            |   |         | header, rail pull-down               |  | replica, tail bias|
-            |   |         | stage 1 -p1-> stage 2 -p2-> stage 3  |  | pair on q1, q2    |
-            |   |         |   ^----------------p3-------------+  |  | dummy gate on q3  |
-            |   |         | kick NMOS on p1, dummies p2 and p3   |  | level restore     |
-            |   |         +--------------- q1 q2 q3 ------------+  | divide-by-two     |
-            |   |                            +--------------------->| header, clamp     |
-            |   +------------------------------------ en_d -------->+---------+---------+
-            +---------------------------------------------------------- clk <-+
+             +---------------+  en_b   +---------------------------------+
+  en ------->| wadosc_enable |-------->| wadosc_core                     |
+        +--->|               |--+      | header, rail pull-down          |
+        |    +---------------+  |      | stage 1 -p1-> stage 2 -p2->     |
+        |         en_d |  en_b  |      | stage 3 -p3-> back to stage 1   |
+        |              v        |      | kick NMOS on p1, dummies p2, p3 |
+        |    +---------------+  |      +---------------------------------+
+        |    | wadosc_kick   |--+----kick---^        | q1 q2 q3 (mid-taps)
+        |    +---------------+  |                    v
+        |                       |      +---------------------------------+
+        |                       +----->| wadosc_buffer                   |
+        |              en_b, en_d, kick| replica, tail bias, pair q1/q2  |
+        |                              | level restore, two inverters    |
+        |                              | divide-by-two, header, clamp    |
+        |                              +---------------------------------+
+        |                                              |
+        +------------------------- clk ----------------+----> clk
 ```
 
 ## Ports
