@@ -42,11 +42,28 @@ A falling en is sampled at the next falling edge of clk, so the last high phase 
 
 ## Results
 
-Figures from `signoff run signoff/wadosc.toml` (RUN), on the schematic netlists of the four blocks (cells/), with the kit's corners: tt is typical at 1.2 V and 27 C, ss_cold slow at 1.08 V and -40 C with slow passives, ff_hot fast at 1.32 V and 105 C with fast passives. Duty is given as the range over the nominal run and 20 mismatch samples.
+Every figure below comes from one run of `make check` (`signoff run signoff/wadosc.toml`) on a clean clone of this version, on the schematic netlists of the four blocks in cells/, with the kit's corners: tt is typical at 1.2 V and 27 C, ss_cold slow at 1.08 V and -40 C with slow passives, and ff_hot fast at 1.32 V and 105 C with fast passives. Duty is given as the range over 20 mismatch samples at each corner. A dash marks a corner where the row is not set.
 
-RESULTS
+| Row | Limit | tt | ss_cold | ff_hot | Netlist |
+|---|---|---|---|---|---|
+| freq_typ, frequency (MHz) | 0.9 to 1.1 | 0.997 | - | - | schematic |
+| freq, frequency (MHz) | 0.5 to 1.8 | 0.997 | 0.587 | 1.569 | schematic |
+| idd_run, running current (uA) | at most 10 | 6.49 | - | - | schematic |
+| idd_off, disabled current (nA) | at most 100 | - | - | 30.3 | schematic |
+| first_edge, first full-swing edge after enable (us) | at most 20 | 0.69 | 0.92 | 0.59 | schematic |
+| duty, output duty cycle (%) | 40 to 60 | 49.96 to 49.97 | 49.96 to 49.97 | 49.95 to 49.96 | schematic |
+| loop_gain, stage gain (V/V) | at least 2.5 | - | 6.16 | - | schematic |
+| tail_headroom, tail margin above the knee (mV) | at least 50 | - | 166 | - | schematic |
+| model_freq, model against transistors (%) | -5 to 5 | not built | not built | not built | model |
+| pushing, stretch (%/V) | -5 to 5 | 56.4 (missed) | - | - | schematic |
+| stage_gain, project row (V/V) | at least 2.5 | 4.90 | 6.16 | 3.42 | schematic |
+| reenable_first_edge, project row (us) | at most 20 | 0.69 | 0.93 | 0.60 | schematic |
+| shortest_high, project row (% of period) | at least 40 | 49.8 | 49.8 | 49.8 | schematic |
+| timeout, project row (us) | 2 to 10 | 3.65 | 4.68 | 3.01 | schematic |
 
-The specification sets frequency, first edge and duty on the extracted core. The core is not drawn yet, so these figures come from the schematic, and the rows stand open in `signoff/pending` together with the Verilog-A model, the layout, the planted faults, the own rule script and the crossings. The stretch row on supply pushing is not met, because plain stages push by about 50%/V and a regulated ring rail is left for a later mode.
+The verdict of that run was SIGNOFF OPEN, with model_freq as the one open item of the check.
+
+The specification sets frequency, first edge and duty on the extracted core. The core is not drawn yet, so these figures come from the schematic, and the run with the extracted core stands in `signoff/pending` (extracted_macro), together with the Verilog-A model, the layout, the planted faults, the own rule script and the crossings. The stretch row on supply pushing is not met, because plain stages push by about 50%/V and a regulated ring rail is left for a later mode.
 
 ## Use
 
@@ -55,7 +72,7 @@ make          # runs osc at tt on the schematic and prints its figures
 make check    # what CI runs: the tests of scripts/, signoff run on each configuration, the pending list
 ```
 
-`make check` took CITIME on this machine (8 cores). One `osc` run of 14 us takes 16 to 27 s of CPU. Every simulation runs with a charge tolerance of 1e-16, without which the kit's MOS models stop at flip-flop edges (doc/notes/charge-tolerance.md).
+`make check` took 5 min 26 s on this machine (8 cores, 30 min of CPU), which puts a run on 2 cores at about 16 min by estimate (not run). One `osc` run of 14 us takes 16 to 27 s of CPU. Every simulation runs with a charge tolerance of 1e-16, without which the kit's MOS models stop at flip-flop edges (doc/notes/charge-tolerance.md).
 
 ## Tools
 
