@@ -3,39 +3,39 @@
 * headers
 * every pmos well sits on vdd, not on a switched rail, so no well floats while the
 * macro is disabled and no rail carries the well capacitance
-xmha rail_a en_b vdd vdd sg13_lv_pmos w=3u l=0.5u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xmhd rail_d en_b vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmha rail_a en_b vdd vdd sg13_lv_pmos w=3u l=0.5u ad=1.02p as=1.02p pd=6.68u ps=6.68u   ; carries the analog current
+xmhd rail_d en_b vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; logic, current at edges only
 xmza rail_a en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmzd rail_d en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * replica stage
 xrr1 rail_a rep_mid vss rhigh w=0.5u l=85u b=0
 xrr2 rep_mid rep vss rhigh w=0.5u l=85u b=0
-xmr rep rep vss vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmr rep rep vss vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; as the ring stage, so rep sits at the ring level
 
 * copy of the replica current
-xmc copy rep vss vss sg13_lv_nmos w=0.5u l=32u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmc copy rep vss vss sg13_lv_nmos w=0.5u l=32u ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; eight times longer, about 1/8 of the stage current
 xmp1 copy copy rail_a vdd sg13_lv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmp2 bias copy rail_a vdd sg13_lv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * diode and tail
 xmb bias bias vss vss sg13_lv_nmos w=2u l=32u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmt tail bias vss vss sg13_lv_nmos w=2u l=32u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmt tail bias vss vss sg13_lv_nmos w=2u l=32u ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; low density, knee 0.14 V at tt and 0.12 V at ss_cold
 
 * pair, mirror and dummy
-xm1 load q1 tail vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm1 load q1 tail vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; short, so q1 and q2 see little gate load
 xm2 pair_out q2 tail vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm3 tail q3 tail vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xml1 load load rail_a vdd sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xml2 pair_out load rail_a vdd sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * level restore
-xms restore pair_out rail_a vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmk restore bias vss vss sg13_lv_nmos w=2u l=32u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xms restore pair_out rail_a vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; pulls restore to the rail, whatever the pair's low level
+xmk restore bias vss vss sg13_lv_nmos w=2u l=32u ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; sinks the tail current
 
 * inverters
-xmi1n sq restore vss vss sg13_lv_nmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xmi1p sq restore rail_d vdd sg13_lv_pmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmi1n sq restore vss vss sg13_lv_nmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; long, to limit the crowbar current
+xmi1p sq restore rail_d vdd sg13_lv_pmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; while restore moves slowly
 xmi2n sq_b sq vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xmi2p sq_b sq rail_d vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
@@ -94,7 +94,7 @@ xmd32 state_b n4 rail_d vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1
 
 * output driver and clamp
 xmon clk state_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmop clk state_b rail_d vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmop clk state_b rail_d vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; drives the 20 fF load
 xmcl clk en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * wiring

@@ -10,7 +10,7 @@ xm2 k2 en_d vss vss sg13_lv_nmos w=0.15u l=8.2u ad=0.051p as=0.051p pd=0.98u ps=
 * at all three corners where an rhigh alone gave 0.21 to 0.39 us
 
 * reset
-xm3 kick en_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm3 kick en_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; wide, so the kick node dips only about 0.14 V when en_d falls
 
 * wiring
 xw1 kick vss cparasitic c=2f
