@@ -111,12 +111,12 @@ xw10 restore vss cparasitic c=2f
 xw11 sq vss cparasitic c=2f
 xw12 sq_b vss cparasitic c=2f
 xw13 clear_n vss cparasitic c=2f
-xw20 en_d_n vss cparasitic c=1f
 xw14 n2 vss cparasitic c=1f
 xw15 n3 vss cparasitic c=1f
 xw16 n4 vss cparasitic c=1f
 xw17 n5 vss cparasitic c=1f
 xw18 state vss cparasitic c=1f
 xw19 state_b vss cparasitic c=2f
+xw20 en_d_n vss cparasitic c=1f
 
 .ends

@@ -51,7 +51,7 @@ xm32 go_n go vdd vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=
 xm33 timer go_n vdd vdd sg13_lv_pmos w=0.15u l=100u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xm34 timer go_n vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xc1 timer vss cap_cmim w=14u l=14u
-* one long pmos in saturation charges 294 fF to mid-supply in about 3 us at tt, and
+* one long pmos in saturation charges 294 fF to mid-supply in about 3.6 us at tt, and
 * its current moves less over the corners than that of an rhigh
 
 xm35 expired_n timer vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u

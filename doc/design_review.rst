@@ -15,7 +15,7 @@ The plan of wadosc was reviewed before design work by reviewers who had no part 
    * - DR1
      - The stage gain falls at the hot corners, not at ss_cold. A ring with a gain of 3 at tt drops below 2 at ff_hot, where it stops oscillating, while the locked gain row at ss_cold still passes.
      - high
-     - The stage (NMOS 0.5/4 um, 551 kOhm load) is sized for a gain near 5 at tt, so ff_hot keeps about 3.4.
+     - The stage (NMOS 0.5/4 um, 551 kOhm load) is sized for a gain near 5 at tt, so ff_hot keeps about 3.4 (4.90 and 3.42 in the ``loopgain`` runs of the CI run that the README quotes).
      - ``loopgain`` bench, project row ``stage_gain`` at every corner and locked row ``loop_gain`` at ss_cold. The crossing ff at 1.08 V and 105 C is pending (``crossings``).
    * - DR2
      - With the tail gate at the replica level, the tail leaves saturation at the lower crossing of the taps at ss_cold.
