@@ -1,18 +1,31 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all osc test check clean
+.PHONY: all osc layout rules test check clean
 
-all: osc
+all: layout osc
 
-osc:
+osc: layout
 	$(SIGNOFF) sim signoff/wadosc.toml osc --corner tt --samples 0
+
+# rebuilt every time, because a planted layout fault patches the script in a copy
+layout:
+	rm -f build/gds/wadosc_core.gds
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/wadosc_core.py
+	@test -s build/gds/wadosc_core.gds
+
+# stands in for the rows tie_distance and wide_space_margin, which signoff does not run
+rules: layout
+	$(PYTHON) scripts/rules.py --check build/gds/wadosc_core.gds
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: layout test rules
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

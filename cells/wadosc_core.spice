@@ -11,10 +11,6 @@ xm1 out in vss vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * node capacitance
 xc1 out vss cap_cmim w=16u l=16u                    ; 386 fF, about 90% of the node
 
-* wiring
-xw1 out vss cparasitic c=3f
-xw2 mid vss cparasitic c=2f
-
 .ends
 
 .subckt wadosc_core vdd vss en_b kick p1 p2 p3 q1 q2 q3
@@ -23,7 +19,6 @@ xw2 mid vss cparasitic c=2f
 xmh rail en_b vdd vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmz rail en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * the rail is pulled to vss while disabled, so no ring node is left to leakage
-xw1 rail vss cparasitic c=5f
 
 * ring
 x1 rail vss p3 p1 q1 wadosc_stage
