@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all osc layout rules test check clean
+.PHONY: all osc layout plot rules test check clean
 
 all: layout osc
 
@@ -17,6 +17,10 @@ layout:
 	rm -f build/gds/wadosc_core.gds
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/wadosc_core.py
 	@test -s build/gds/wadosc_core.gds
+
+# doc/wadosc_core_layout.png is committed, and this target remakes it
+plot: layout
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/plot_core.py
 
 # stands in for the rows tie_distance and wide_space_margin, which signoff does not run
 rules: layout

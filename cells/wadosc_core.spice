@@ -9,7 +9,7 @@ xm1 out in vss vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * a long narrow device keeps the gain near 5 at tt, so ff_hot stays above 3
 
 * node capacitance
-xc1 out vss cap_cmim w=16u l=16u                    ; 386 fF, about 90% of the node
+xc1 out vss cap_cmim w=15.8u l=15.8u                ; 374 fF, about 90% of the node
 
 .ends
 
