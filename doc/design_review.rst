@@ -106,7 +106,7 @@ A second reading of the plan and the specification gave the case below. It was w
      - The plan judges frequency, first edge and duty on the schematic macro, while the extracted core gets only a frequency row on its own. Layout coupling between q1 and q2 or unequal node loads could shrink the difference that the buffer sees, so that with mismatch it starts late or misses edges, and no row would contain the layout.
      - high
      - Once the core is drawn, ``signoff/wadosc.toml`` gives it its layout, so that ``osc`` runs the whole macro with the extracted core at all three corners and holds ``freq``, ``first_edge`` and ``duty`` (20 samples) to the locked limits there.
-     - Not built yet: pending row ``extracted_macro`` until the core is drawn.
+     - ``signoff/wadosc.toml`` gives ``wadosc_core`` its layout with ``parasitics = "c"``, so ``osc`` runs the whole macro with the extracted core and holds ``freq``, ``first_edge`` and ``duty`` (20 samples) at every corner.
 
 Review of the first transistor-level design
 -------------------------------------------
@@ -130,3 +130,38 @@ Four changes were made to the plan while the blocks were first built: the enable
 
 The review also worked these cases, which held: the disabled current at ff_hot (34 nA from single-block operating points), the time-out at the three corners (3.0 to 4.7 us) and at ff, 1.32 V and -40 C (2.03 us), a reset released while sq_b is high, and the order of the divider reset and the ring release, where the reset lets go 25 to 70 ns before the kick device frees p1 while sq_b is still static.
 
+
+Review of the layout and verification plan
+------------------------------------------
+
+Once every locked row except the model's was met on the schematic, the Layout and Verification sections of the plan were read once more against the circuit as built, the sign-off command's documentation and the locked limits, by reading, one hand calculation of a coupled ring and one ngspice run. The findings and what now covers them are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR18
+     - With the core's layout key set, every simulation takes the core from its extracted GDS, so a fault planted in the core's schematic alone is never simulated and cannot be caught. The flat extracted core also has no stage subcircuit for a model bench to characterise.
+     - high
+     - The short-bench circuit fault is planted in the buffer, which stays schematic: its analog header gate is wired to en_d in place of en_b. The model bench will characterise stage 1 through the core's ports.
+     - Fault ``tests/faults/buffer_header_gate.patch`` in ``signoff/wadosc.toml``, caught by row ``idd_off`` (150 uA against 100 nA at ff_hot in ``signoff sim signoff/wadosc.toml off --corner ff_hot`` on a patched copy). The model bench is not built yet (pending rows ``model`` and ``wadosc:spec:model_freq``).
+   * - DR19
+     - A rail pull-down NMOS drawn in the header's n-well would have its source and drain tied to the well at vdd, a short from vdd to vss.
+     - high
+     - The pull-down sits in the p-substrate beside the n-well strip, above the substrate tie that runs along the whole core.
+     - DRC and LVS of ``wadosc_core`` in ``signoff/wadosc_core.toml``.
+   * - DR20
+     - DRC and LVS exist only in kinds cells and analog, so a layout fault listed in the models configuration cannot run.
+     - medium
+     - The layout fault is a fault of ``signoff/wadosc_core.toml`` with ``build = "make layout"`` and ``fails = "lvs"``. It shortens the drain strap of every stage, which opens the drain from the spine and the kick device or dummy.
+     - Fault ``tests/faults/drain_strap_short.patch``, caught by LVS (and by DRC) in ``signoff run signoff/wadosc_core.toml``.
+   * - DR21
+     - Coupling between ring wires counts about three times as much as the same capacitance to ground, and a wrap from p3 to stage 1 that runs beside the other ring wires could take ss_cold below 0.55 MHz.
+     - medium
+     - The three ring tracks run on Metal3 with equal length and a vss shield line between neighbours, 1 um from each track. The extraction gave 13 fF from each ring node to vss and 0.69, 0.70 and 0.30 fF between p1 and p2, p2 and p3, and p1 and p3 (166 fF of wiring on the whole core), and the node capacitor was set to 15.8 um, which puts the extracted core at 0.994 MHz at tt, 0.586 MHz at ss_cold and 1.557 MHz at ff_hot.
+     - Row ``freq`` of ``signoff/wadosc_core.toml`` at every corner, figure ``wadosc_core.wiring_fF`` of its extraction (run ``signoff run signoff/wadosc_core.toml`` at commit 106c62d).
