@@ -1,8 +1,9 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+JOBS ?= 3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all osc test check clean
+.PHONY: all osc test check crossings clean
 
 all: osc
 
@@ -19,6 +20,10 @@ check: test
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# corners beyond the three of sign-off, outside CI
+crossings:
+	$(SIGNOFF) run sweeps/crossings.toml -j $(JOBS)
 
 clean:
 	rm -rf build

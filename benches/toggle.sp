@@ -17,7 +17,7 @@ xdut vdd 0 en clk wadosc
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vdd en clk xdut.en_b xdut.q1 xdut.q2
+save vdd en clk xdut.en_b xdut.q1 xdut.q2 xdut.kick
 
 * undisturbed run
 tran 2n 13u
@@ -36,6 +36,16 @@ let t = edge_fall - 20e-9 + 0.3e-6
 set short_enable = "$&t"
 let t = edge_fall - 20e-9 + 12e-6
 set short_stop = "$&t"
+let t = edge_fall - 1e-9
+set blip4_rise = "$&t"
+let t = edge_fall + 4e-9
+set blip4_enable = "$&t"
+let t = edge_fall
+set blip5_rise = "$&t"
+let t = edge_fall + 5e-9
+set blip5_enable = "$&t"
+let t = edge_fall + 4e-6
+set blip_stop = "$&t"
 let t = edge_rise + 15e-9
 set late_fall = "$&t"
 let t = edge_rise - 5e-9
@@ -59,6 +69,32 @@ let q1 = v(xdut.q1)
 let q2 = v(xdut.q2)
 wrdata toggle_short.txt vsup en en_b clk q1 q2
 echo "short $disable $short_enable" > toggle_plan.txt
+
+* en low across a clk fall, back 4 and 5 ns after it, so en_b is high for a few ns
+* at 3 ns en_b stayed below vdd/2 at ss_cold, and the measurement fails where the
+* pulse does not happen
+foreach gap 4 5
+  alterparam tfall = $short_fall
+  if $gap eq 4
+    alterparam trise = $blip4_rise
+    set enable = $blip4_enable
+    set name = toggle_blip4.txt
+  end
+  if $gap eq 5
+    alterparam trise = $blip5_rise
+    set enable = $blip5_enable
+    set name = toggle_blip5.txt
+  end
+  reset
+  tran 2n $blip_stop
+  let vsup = v(vdd)
+  let en_b = v(xdut.en_b)
+  let q1 = v(xdut.q1)
+  let q2 = v(xdut.q2)
+  let kick = v(xdut.kick)
+  wrdata $name vsup en en_b clk q1 q2 kick
+  echo "blip$gap $disable $enable" >> toggle_plan.txt
+end
 
 * en falling 20 ns after a clk rise
 alterparam tfall = $late_fall

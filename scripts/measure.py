@@ -13,6 +13,8 @@ EDGES = 6
 SETTLE = 50e-9
 KNEE_SHARE = 0.9
 SAME_SUPPLY = 1e-3
+RAMP_SHARE = 0.9
+KICK_WINDOW = 1e-6
 
 
 class MeasureError(Exception):
@@ -305,6 +307,10 @@ def measure_tail(tail_path, knee_path):
 Case = namedtuple("Case", "name disable enable")
 
 
+def is_blip(case):
+    return case.name.startswith("blip")
+
+
 def read_plan(directory):
     path = Path(directory) / "toggle_plan.txt"
     if not Path(directory).is_dir():
@@ -332,7 +338,11 @@ def read_plan(directory):
         if disable == "end":
             raise MeasureError(f"{path} line {line}: T_DISABLE must be a time")
         case = Case(name, float(disable), None if enable == "end" else float(enable))
-        if case.enable is not None and case.enable < case.disable + SETTLE:
+        if is_blip(case):
+            if case.enable is None or not case.disable < case.enable < case.disable + SETTLE:
+                raise MeasureError(
+                    f"{path} line {line}: a blip needs T_ENABLE after T_DISABLE and less than 50 ns after it")
+        elif case.enable is not None and case.enable < case.disable + SETTLE:
             raise MeasureError(f"{path} line {line}: T_ENABLE must come at least 50 ns after T_DISABLE")
         cases[name] = case
 
@@ -345,19 +355,23 @@ def read_plan(directory):
     return list(cases.values())
 
 
+def stays_low_until_disable(t, en_b, vdd, enable, case):
+    if case.disable <= enable:
+        raise SignalError(f"the disable at {us(case.disable)} comes before the first enable at {us(enable)}")
+
+    # en_b is given 50 ns to follow each edge before it is held to its level
+    rose = first_outside(t, en_b, enable + SETTLE, case.disable, vdd / 2, above=False)
+    if rose is not None:
+        raise SignalError(f"en_b rose above vdd/2 at {us(rose)}, before the clk fall at {us(case.disable)}")
+
+
 def check_disable(t, en_b, vdd, enable, case):
     half = vdd / 2
     stop = t[-1] if case.enable is None else case.enable
     meant = f"from {us(case.disable)} to " + ("the end" if case.enable is None else us(case.enable))
-    if case.disable <= enable:
-        raise SignalError(f"the disable at {us(case.disable)} comes before the first enable at {us(enable)}")
+    stays_low_until_disable(t, en_b, vdd, enable, case)
     if t[-1] < max(stop, case.disable + SETTLE):
         raise SignalError(f"the file ends at {us(t[-1])}, inside the disable meant {meant}")
-
-    # en_b is given 50 ns to follow each edge before it is held to its level
-    rose = first_outside(t, en_b, enable + SETTLE, case.disable, half, above=False)
-    if rose is not None:
-        raise SignalError(f"en_b rose above vdd/2 at {us(rose)}, before the clk fall at {us(case.disable)}")
 
     start = case.disable + SETTLE
     fell = first_outside(t, en_b, start, stop, half, above=True)
@@ -367,26 +381,64 @@ def check_disable(t, en_b, vdd, enable, case):
         raise SignalError(f"en_b fell below vdd/2 at {us(fell)}, inside the disable meant {meant}")
 
 
+def check_blip(t, en_b, vdd, enable, case):
+    # en_b must rise after the clk fall and be low again within 50 ns of the re-enable
+    half = vdd / 2
+    stays_low_until_disable(t, en_b, vdd, enable, case)
+    settled = case.enable + SETTLE
+    if t[-1] < settled:
+        raise SignalError(f"the file ends at {us(t[-1])}, before {us(settled)}, 50 ns after the re-enable")
+
+    times, rising = crossings(t, en_b, half)
+    inside = (times > case.disable) & (times < settled)
+    rises = times[inside & rising]
+    if not rises.size:
+        raise SignalError(
+            f"en_b never rose above vdd/2 between the clk fall at {us(case.disable)} and {us(settled)}, "
+            "so the blip did not happen")
+    falls = times[inside & ~rising & (times > rises[0])]
+    if not falls.size:
+        raise SignalError(f"en_b rose at {us(rises[0])} and was still high at {us(settled)}")
+
+    again = first_outside(t, en_b, settled, t[-1], half, above=False)
+    if again is not None:
+        raise SignalError(f"en_b rose above vdd/2 again at {us(again)}, after the re-enable")
+    return falls[-1] - rises[0]
+
+
 def measure_toggle(directory):
     periods = []
     highs = []
+    blips = []
     for case in read_plan(directory):
         path = Path(directory) / f"toggle_{case.name}.txt"
         table = read_table(path)
         t = table.axis()
         vdd = table.supply()
         en, en_b, clk, q1, q2 = (table.column(name) for name in ("en", "en_b", "clk", "q1", "q2"))
+        kick = table.column("kick") if is_blip(case) else None
 
         with blame(path):
             enable = enable_time(t, en, vdd)
-            check_disable(t, en_b, vdd, enable, case)
+            if is_blip(case):
+                width = check_blip(t, en_b, vdd, enable, case)
+            else:
+                check_disable(t, en_b, vdd, enable, case)
             times, rising = crossings(t, clk, vdd / 2)
             rises = times[rising & (times > enable) & (times <= case.disable)]
             periods.extend(np.diff(rises))
-            highs.extend(high_pulses(times, rising, enable))
-            if case.name == "short":
+            case_highs = high_pulses(times, rising, enable)
+            highs.extend(case_highs)
+            if case.name == "short" or is_blip(case):
                 again = enable_time(t, en, vdd, after=case.disable)
                 restart = first_edge(t, clk, q1, q2, vdd, again) - again
+            if case.name == "short":
+                short_restart = restart
+            if is_blip(case):
+                if not case_highs:
+                    raise SignalError("clk has no whole high pulse after enable")
+                _, swing = window(t, kick, case.disable, again + KICK_WINDOW)
+                blips.append((width, swing.min(), swing.max(), restart, min(case_highs)))
 
     if not periods:
         raise MeasureError(f"{directory}: no case has two clk rises between its enable and its disable")
@@ -395,11 +447,55 @@ def measure_toggle(directory):
     period = float(np.median(periods))
     shortest = min(highs)
 
-    return {
+    figures = {
         "period_ns": period * 1e9,
         "shortest_high_ns": shortest * 1e9,
         "shortest_high_pct": shortest / period * 100,
-        "first_edge_us": restart * 1e6,
+        "first_edge_us": short_restart * 1e6,
+    }
+    if blips:
+        widths, dips, peaks, restarts, blip_highs = zip(*blips)
+        figures.update({
+            "blip_en_b_ns": min(widths) * 1e9,
+            "blip_kick_dip_mv": min(dips) * 1e3,
+            "blip_kick_peak_mv": min(peaks) * 1e3,
+            "blip_first_edge_us": max(restarts) * 1e6,
+            "blip_shortest_high_pct": min(blip_highs) / period * 100,
+        })
+    return figures
+
+
+# power-up
+
+def measure_powerup(path):
+    table = read_table(path)
+    t = table.axis()
+    vsup, clk, q1, q2, kick = (table.column(name) for name in ("vsup", "clk", "q1", "q2", "kick"))
+    vdd = vsup[-1]
+    if not vdd > 0:
+        raise MeasureError(f"{path}: vsup ends at {vdd:.4g} V, a positive supply is needed")
+
+    with blame(path):
+        if vsup[0] >= RAMP_SHARE * vdd:
+            raise SignalError(f"vsup starts at {vsup[0]:.4g} V, already at {RAMP_SHARE:.0%} of its final {vdd:.4g} V")
+        levels, rising = crossings(t, vsup, RAMP_SHARE * vdd)
+        ready = levels[rising][0]
+        edge = first_edge(t, clk, q1, q2, vdd, ready)
+
+        times, rising = crossings(t, clk, vdd / 2)
+        rises = times[rising & (times >= edge)]
+        if rises.size < EDGES:
+            raise SignalError(f"clk has {rises.size} rising edges from its first full-swing edge on, {EDGES} are needed")
+        period = float(np.median(np.diff(rises)))
+        shortest = min(times[k + 1] - times[k] for k in np.flatnonzero(rising[:-1] & (times[:-1] >= edge)))
+
+    return {
+        "supply_ready_us": ready * 1e6,
+        "first_edge_us": (edge - ready) * 1e6,
+        "period_ns": period * 1e9,
+        "shortest_high_ns": shortest * 1e9,
+        "shortest_high_pct": shortest / period * 100,
+        "kick_peak_mv": kick.max() * 1e3,
     }
 
 
@@ -417,6 +513,8 @@ def parse(argv):
     tail.add_argument("knee_file")
     toggle = commands.add_parser("toggle", help="period, shortest high pulse and restart of the toggle cases")
     toggle.add_argument("directory")
+    powerup = commands.add_parser("powerup", help="first edge and shortest high pulse after a supply ramp")
+    powerup.add_argument("file")
     return parser.parse_args(argv)
 
 
@@ -429,8 +527,10 @@ def main(argv=None):
             figures = measure_push(args.files)
         elif args.command == "tail":
             figures = measure_tail(args.tail_file, args.knee_file)
-        else:
+        elif args.command == "toggle":
             figures = measure_toggle(args.directory)
+        else:
+            figures = measure_powerup(args.file)
     except MeasureError as error:
         print(error, file=sys.stderr)
         return 1

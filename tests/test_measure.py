@@ -1,5 +1,6 @@
 import subprocess
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -213,11 +214,38 @@ def toggle_file(path, widths, disable, enable=None, en_b_drop=None, acts=True):
     return write(path, time=t, vsup=VDD, en=sample(t, en), en_b=VDD - sample(t, on), clk=sample(t, clk), q1=q1, q2=q2)
 
 
-def toggle_dir(directory, late_widths=(0.5e-6, 0.5e-6, 0.02e-6), en_b_drop=None, acts=True):
-    (directory / "toggle_plan.txt").write_text(
-        f"short {DISABLE:.6e} {REENABLE:.6e}\nlate {1.5e-6 + 2e-6 + late_widths[-1]:.6e} end\n")
+Blip = namedtuple("Blip", "gap en_b kick_dip kick_peak restart high", defaults=(3e-9, -0.14, 0.9, 0.5e-6, 0.35e-6))
+
+
+def blip_file(path, blip, pulse_happens=True, kick=True):
+    enable = DISABLE + blip.gap
+    en = [(EN_RISE, 0.0), (EN_RISE + 10e-9, VDD), (DISABLE - 25e-9, VDD), (DISABLE - 15e-9, 0.0),
+          (enable - 5e-9, 0.0), (enable + 5e-9, VDD)]
+    on = [(EN_RISE + 10e-9, 0.0), (EN_RISE + 12e-9, VDD)]
+    if pulse_happens:
+        on += [(DISABLE + 1e-9, VDD), (DISABLE + 2e-9, 0.0),
+               (DISABLE + 1e-9 + blip.en_b, 0.0), (DISABLE + 2e-9 + blip.en_b, VDD)]
+    clk = (pulse(0.5e-6, 0.505e-6) + train(1.5e-6, 1e-6, [0.5e-6] * 4)
+           + train(enable + blip.restart, 0.7e-6, [0.35e-6, blip.high] + [0.35e-6] * 4))
+    node = [(DISABLE, 0.0), (DISABLE + 3e-9, blip.kick_dip), (DISABLE + 10e-9, 0.0), (enable + 10e-9, 0.0),
+            (enable + 20e-9, blip.kick_peak), (enable + 0.3e-6, 0.0)]
+    t = grid(enable + 4.9e-6, en, on, clk, node)
+    q1, q2 = taps(t, [(TAP_START, DISABLE), (enable + 50e-9, np.inf)], rest=0.01)
+    columns = dict(time=t, vsup=VDD, en=sample(t, en), en_b=VDD - sample(t, on), clk=sample(t, clk), q1=q1, q2=q2)
+    if kick:
+        columns["kick"] = sample(t, node)
+    return write(path, **columns)
+
+
+def toggle_dir(directory, late_widths=(0.5e-6, 0.5e-6, 0.02e-6), en_b_drop=None, acts=True, blips=(), **blip_options):
+    plan = f"short {DISABLE:.6e} {REENABLE:.6e}\nlate {1.5e-6 + 2e-6 + late_widths[-1]:.6e} end\n"
     toggle_file(directory / "toggle_short.txt", [0.5e-6] * 4, DISABLE, REENABLE, en_b_drop, acts)
     toggle_file(directory / "toggle_late.txt", list(late_widths), 1.5e-6 + 2e-6 + late_widths[-1])
+    for blip in blips:
+        name = f"blip{round(blip.gap * 1e9)}"
+        plan += f"{name} {DISABLE:.6e} {DISABLE + blip.gap:.6e}\n"
+        blip_file(directory / f"toggle_{name}.txt", blip, **blip_options)
+    (directory / "toggle_plan.txt").write_text(plan)
     return directory
 
 
@@ -231,6 +259,64 @@ def test_toggle_known_answers(tmp_path, capsys, late_widths):
     assert result["shortest_high_ns"] == pytest.approx(20.0, abs=0.01)
     assert result["shortest_high_pct"] == pytest.approx(2.0, abs=0.001)
     assert result["first_edge_us"] == pytest.approx(0.495, abs=1e-4)
+
+
+BLIPS = [Blip(2e-9, en_b=3e-9, kick_dip=-0.14, kick_peak=0.9, restart=0.5e-6, high=0.35e-6),
+         Blip(5e-9, en_b=4e-9, kick_dip=-0.3, kick_peak=0.6, restart=0.8e-6, high=0.3e-6)]
+
+
+def swapped(blips):
+    first, second = blips
+    return [second._replace(gap=first.gap), first._replace(gap=second.gap)]
+
+
+@pytest.mark.parametrize("blips", [BLIPS, swapped(BLIPS)], ids=["worst last", "worst first"])
+def test_toggle_blip_known_answers(tmp_path, capsys, blips):
+    code, out, err = run(capsys, "toggle", toggle_dir(tmp_path, late_widths=(0.5e-6, 0.5e-6, 0.4e-6), blips=blips))
+    assert code == 0, err
+    result = figures(out)
+    assert result["period_ns"] == pytest.approx(1000.0, abs=0.01)
+    assert result["first_edge_us"] == pytest.approx(0.495, abs=1e-4)
+    assert result["blip_en_b_ns"] == pytest.approx(3.0, abs=0.01)
+    assert result["blip_kick_dip_mv"] == pytest.approx(-300.0, abs=0.1)
+    assert result["blip_kick_peak_mv"] == pytest.approx(600.0, abs=0.1)
+    assert result["blip_first_edge_us"] == pytest.approx(0.8, abs=1e-4)
+    assert result["blip_shortest_high_pct"] == pytest.approx(30.0, abs=0.001)
+    assert result["shortest_high_pct"] == pytest.approx(15.0, abs=0.001)
+
+
+# powerup
+
+RAMP_STOP = 10e-6
+SUPPLY_READY = 9e-6
+FIRST_RISE = 10.2e-6
+
+
+def powerup_file(path, widths, runts=(), vsup_start=0.0, high=VDD):
+    supply = [(0.0, vsup_start), (RAMP_STOP, VDD)]
+    clk = list(runts) + train(FIRST_RISE, 1e-6, widths)
+    kick = [(2e-6, 0.0), (3e-6, 0.25), (4e-6, 0.02), (RAMP_STOP, 0.02), (RAMP_STOP + 1e-6, 0.0)]
+    t = grid(FIRST_RISE + len(widths) * 1e-6, supply, clk, kick, step=2e-9)
+    q1, q2 = taps(t, [(2e-6, np.inf)])
+    vsup = np.interp(t, *zip(*supply))
+    return write(path, time=t, vsup=vsup, en=vsup, clk=sample(t, clk) * high / VDD, q1=q1, q2=q2,
+                 kick=sample(t, kick))
+
+
+@pytest.mark.parametrize("widths", [[0.45e-6] + [0.5e-6] * 6, [0.5e-6] * 6 + [0.45e-6]],
+                         ids=["narrow first", "narrow last"])
+def test_powerup_known_answers(tmp_path, capsys, widths):
+    # a full pulse before the supply is ready and a runt after it come before the first edge
+    runts = pulse(5e-6, 5.02e-6) + pulse(9.5e-6, 9.52e-6, high=0.72)
+    code, out, err = run(capsys, "powerup", powerup_file(tmp_path / "powerup.txt", widths, runts))
+    assert code == 0, err
+    result = figures(out)
+    assert result["supply_ready_us"] == pytest.approx(SUPPLY_READY / US, abs=1e-4)
+    assert result["first_edge_us"] == pytest.approx((FIRST_RISE - SUPPLY_READY) / US, abs=1e-4)
+    assert result["period_ns"] == pytest.approx(1000.0, abs=0.01)
+    assert result["shortest_high_ns"] == pytest.approx(450.0, abs=0.01)
+    assert result["shortest_high_pct"] == pytest.approx(45.0, abs=0.001)
+    assert result["kick_peak_mv"] == pytest.approx(250.0, abs=0.01)
 
 
 # failures
@@ -272,6 +358,33 @@ def disable_missed(tmp_path):
     return ["toggle", toggle_dir(tmp_path, acts=False)]
 
 
+def blip_missed(tmp_path):
+    return ["toggle", toggle_dir(tmp_path, blips=BLIPS, pulse_happens=False)]
+
+
+def blip_without_kick(tmp_path):
+    return ["toggle", toggle_dir(tmp_path, blips=BLIPS, kick=False)]
+
+
+def blip_too_long(tmp_path):
+    directory = toggle_dir(tmp_path, blips=BLIPS)
+    with open(directory / "toggle_plan.txt", "a") as plan:
+        plan.write(f"blip60 {DISABLE:.6e} {DISABLE + 60e-9:.6e}\n")
+    return ["toggle", directory]
+
+
+def powerup_no_ramp(tmp_path):
+    return ["powerup", powerup_file(tmp_path / "powerup.txt", [0.5e-6] * 7, vsup_start=VDD)]
+
+
+def powerup_no_full_swing(tmp_path):
+    return ["powerup", powerup_file(tmp_path / "powerup.txt", [0.5e-6] * 7, high=0.72)]
+
+
+def powerup_few_edges(tmp_path):
+    return ["powerup", powerup_file(tmp_path / "powerup.txt", [0.5e-6] * 3)]
+
+
 def equal_supplies(tmp_path):
     return ["push", push_file(tmp_path / "a.txt", 1.2, 1e6), push_file(tmp_path / "b.txt", 1.2, 1e6),
             push_file(tmp_path / "c.txt", 1.32, 1.1e6)]
@@ -292,10 +405,19 @@ def equal_supplies(tmp_path):
     (tail_few_crossings, "tail.txt: q1 and q2 cross 4 times, 6 are needed"),
     (en_b_drops, "toggle_short.txt: en_b fell below vdd/2 at 5.201 us, inside the disable meant from 5 us to 5.3 us"),
     (disable_missed, "toggle_short.txt: en_b was still below vdd/2 at 5.05 us, 50 ns after the clk fall at 5 us"),
+    (blip_missed, "toggle_blip2.txt: en_b never rose above vdd/2 between the clk fall at 5 us and 5.052 us"),
+    (blip_without_kick, "toggle_blip2.txt: no column 'kick'"),
+    (blip_too_long, "a blip needs T_ENABLE after T_DISABLE and less than 50 ns after it"),
+    (powerup_no_ramp, "powerup.txt: vsup starts at 1.2 V, already at 90% of its final 1.2 V"),
+    (powerup_no_full_swing, "powerup.txt: clk makes no full-swing rise after q1 and q2 cross"),
+    (powerup_few_edges, "powerup.txt: clk has 3 rising edges from its first full-swing edge on, 6 are needed"),
+    (lambda tmp_path: ["powerup", tmp_path / "none.txt"], "none.txt: no such file"),
+    (lambda tmp_path: ["powerup", CASES / "garbled.txt"], "garbled.txt line 4: not a number: '5.0000000O0e-08'"),
     (equal_supplies, "have the same supply (1.2 V)"),
 ], ids=["missing", "empty", "header only", "garbled", "truncated", "no column", "few edges", "no enable",
         "returned current", "knee never falls", "knee sign", "few tap crossings", "en_b drops", "disable missed",
-        "equal supplies"])
+        "blip missed", "blip without kick", "blip too long", "powerup no ramp", "powerup no full swing",
+        "powerup few edges", "powerup missing", "powerup garbled", "equal supplies"])
 def test_failures(tmp_path, capsys, argv, message):
     code, out, err = run(capsys, *argv(tmp_path))
     assert code != 0

@@ -32,7 +32,7 @@ wadosc is a 1 MHz housekeeping clock macro for power-management chips on IHP SG1
 | en | input | enable, active high, CMOS levels |
 | clk | output | 1 MHz clock, held low while en is low, drives 20 fF |
 
-en must be asserted after vdd is valid, because the kick is made from its rising edge.
+en may be tied to vdd: in the powerup bench (vdd ramped to its corner value in 10 us, en tied to it through 1 kOhm) the first full-swing clk rise came 0.48 to 1.16 us after vdd reached 90% at tt, ss_cold and ff_hot, and no later high pulse was shorter than 49.7% of the period. The kick then peaks at only 0.14 to 0.45 V while vdd is still low, and where the ring starts last, at ff, 1.08 V and 105 C, its build-up gave a shortest high pulse of 40.9% (`make crossings`).
 
 ## Operation
 
@@ -63,16 +63,28 @@ Every figure below comes from one run of `make check` (`signoff run signoff/wado
 
 The verdict of that run was SIGNOFF OPEN, with model_freq as the one open item of the check.
 
-The specification sets frequency, first edge and duty on the extracted core. The core is not drawn yet, so these figures come from the schematic, and the run with the extracted core stands in `signoff/pending` (extracted_macro), together with the Verilog-A model, the layout, the planted faults, the own rule script and the crossings. The stretch row on supply pushing is not met, because plain stages push by about 50%/V and a regulated ring rail is left for a later mode.
+The specification sets frequency, first edge and duty on the extracted core. The core is not drawn yet, so these figures come from the schematic, and the run with the extracted core stands in `signoff/pending` (extracted_macro), together with the Verilog-A model, the layout, the planted faults and the own rule script. The stretch row on supply pushing is not met, because plain stages push by about 50%/V and a regulated ring rail is left for a later mode.
+
+The rows below were added after that run and have not yet been through a whole `make check`. Their figures come from `signoff sim signoff/wadosc.toml toggle --corner CORNER` and `signoff sim signoff/wadosc.toml powerup --corner CORNER`, one run at each corner, on commit 6d35c08 with the blip cases and the powerup bench added. The blip cases take en low 20 ns before a clk fall and back 4 or 5 ns after it.
+
+| Row | Limit | tt | ss_cold | ff_hot | Netlist |
+|---|---|---|---|---|---|
+| blip_first_edge, project row (us) | at most 20 | 0.69 | 0.92 | 0.59 | schematic |
+| blip_shortest_high, project row (% of period) | at least 40 | 49.8 | 49.9 | 49.8 | schematic |
+| powerup_first_edge, project row (us) | at most 20 | 0.92 | 1.16 | 0.48 | schematic |
+| powerup_shortest_high, project row (% of period) | at least 40 | 49.8 | 49.8 | 49.9 | schematic |
+
+The crossings of process, supply, temperature and passives that the specification's ranges allow beyond these three corners are run by `make crossings`, and their figures are recorded in doc/crossings.md. Every row was met there.
 
 ## Use
 
 ```
 make          # runs osc at tt on the schematic and prints its figures
 make check    # what CI runs: the tests of scripts/, signoff run on each configuration, the pending list
+make crossings  # the crossings, outside CI, on 3 cores
 ```
 
-`make check` took 5 min 26 s on this machine (8 cores, 30 min of CPU), which puts a run on 2 cores at about 16 min by estimate (not run). One `osc` run of 14 us takes 16 to 27 s of CPU. Every simulation runs with a charge tolerance of 1e-16, without which the kit's MOS models stop at flip-flop edges (doc/notes/charge-tolerance.md).
+`make check` took 5 min 26 s on this machine (8 cores, 30 min of CPU), which puts a run on 2 cores at about 16 min by estimate (not run). One `osc` run of 14 us takes 16 to 27 s of CPU. With its blip cases one `toggle` run took 160 to 265 s of CPU and one `powerup` run 32 to 67 s at the three corners, and `make crossings` took 350 s on 3 cores (1003 s of CPU). Every simulation runs with a charge tolerance of 1e-16, without which the kit's MOS models stop at flip-flop edges (doc/notes/charge-tolerance.md).
 
 ## Tools
 
@@ -88,8 +100,10 @@ make check    # what CI runs: the tests of scripts/, signoff run on each configu
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit for each block, and the top level wadosc.spice |
-| benches/ | ngspice decks: osc, off, loopgain, tail, push, toggle, timeout |
-| scripts/measure.py | frequency, duty, first edge, current, amplitude, pushing, tail margin and toggle figures from what the decks write |
+| benches/ | ngspice decks: osc, off, loopgain, tail, push, toggle, timeout, powerup |
+| scripts/measure.py | frequency, duty, first edge, current, amplitude, pushing, tail margin, toggle and power-up figures from what the decks write |
 | signoff/ | wadosc.toml, the locked limits and the pending list |
+| sweeps/ | crossings.toml, the crossings run by `make crossings` |
 | doc/design_review.rst | review findings, their fixes and what covers them |
+| doc/crossings.md | figures of the crossings |
 | doc/notes/ | design failures met, with cause and fix |
