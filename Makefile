@@ -3,9 +3,10 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+JOBS ?= 3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all osc layout plot rules test check clean
+.PHONY: all osc layout plot rules test check crossings clean
 
 all: layout osc
 
@@ -36,6 +37,10 @@ check: layout test rules
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# corners beyond the three of sign-off, outside CI
+crossings:
+	$(SIGNOFF) run sweeps/crossings.toml -j $(JOBS)
 
 clean:
 	rm -rf build
