@@ -36,14 +36,6 @@ let t = edge_fall - 20e-9 + 0.3e-6
 set short_enable = "$&t"
 let t = edge_fall - 20e-9 + 12e-6
 set short_stop = "$&t"
-let t = edge_fall - 1e-9
-set blip4_rise = "$&t"
-let t = edge_fall + 4e-9
-set blip4_enable = "$&t"
-let t = edge_fall
-set blip5_rise = "$&t"
-let t = edge_fall + 5e-9
-set blip5_enable = "$&t"
 let t = edge_fall + 4e-6
 set blip_stop = "$&t"
 let t = edge_rise + 15e-9
@@ -70,21 +62,15 @@ let q2 = v(xdut.q2)
 wrdata toggle_short.txt vsup en en_b clk q1 q2
 echo "short $disable $short_enable" > toggle_plan.txt
 
-* en low across a clk fall, back 4 and 5 ns after it, so en_b is high for a few ns
-* at 3 ns en_b stayed below vdd/2 at ss_cold, and the measurement fails where the
-* pulse does not happen
-foreach gap 4 5
+* en low across a clk fall and back 2 to 5 ns after it, so en_b is high for a few ns
+* or, for the shortest, not at all
+foreach gap 2 3 4 5
+  let t = $disable + ($gap - 5)*1e-9
+  set blip_rise = "$&t"
+  let t = $disable + $gap*1e-9
+  set blip_enable = "$&t"
   alterparam tfall = $short_fall
-  if $gap eq 4
-    alterparam trise = $blip4_rise
-    set enable = $blip4_enable
-    set name = toggle_blip4.txt
-  end
-  if $gap eq 5
-    alterparam trise = $blip5_rise
-    set enable = $blip5_enable
-    set name = toggle_blip5.txt
-  end
+  alterparam trise = $blip_rise
   reset
   tran 2n $blip_stop
   let vsup = v(vdd)
@@ -92,8 +78,8 @@ foreach gap 4 5
   let q1 = v(xdut.q1)
   let q2 = v(xdut.q2)
   let kick = v(xdut.kick)
-  wrdata $name vsup en en_b clk q1 q2 kick
-  echo "blip$gap $disable $enable" >> toggle_plan.txt
+  wrdata toggle_blip{$gap}.txt vsup en en_b clk q1 q2 kick
+  echo "blip$gap $disable $blip_enable" >> toggle_plan.txt
 end
 
 * en falling 20 ns after a clk rise

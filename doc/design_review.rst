@@ -36,7 +36,7 @@ The plan of wadosc was reviewed before design work by reviewers who had no part 
      - A capacitor sized from the small-signal formula puts tt near 1.3 MHz, and the low supply adds to the slow passives at ss_cold.
      - high
      - The capacitor is set from transient runs of the ring at the three corners, with tt centred near 1.00 MHz.
-     - locked rows ``freq_typ`` and ``freq``. ``make crossings`` gave 0.734 to 1.466 MHz at seven more corners.
+     - locked rows ``freq_typ`` and ``freq``. ``make crossings`` gave 0.734 to 1.455 MHz at seven more corners, with the extracted core (doc/crossings.md).
    * - DR6
      - A tanh model with small-signal gain and fitted limits misses the transistor frequency by up to 31%, because the device sinks several times its bias current at the input's crest and then enters triode.
      - high
@@ -126,7 +126,7 @@ Four changes were made to the plan while the blocks were first built: the enable
      - en falls 20 ns before a clk fall and rises again 3 to 5 ns after it. en_b is high for only 1.5 to 3 ns, en_d falls after en_b has dropped, and the kick node is driven to -0.83 to -0.88 V at tt, so the next kick reaches only 0.17 to 0.47 V. clk stayed clean in that run.
      - low
      - en_d now falls at once when en_b rises and rises a few ns after en_b falls, and the kick reset is 1 um wide. The same sweep then gave -0.55 V and a next kick of 0.64 V for a 1.5 ns pulse, and -0.14 V and 1.02 V from 3.8 ns on (enable and kick blocks at tt).
-     - ``toggle`` bench, cases ``blip4`` and ``blip5`` (en back 4 and 5 ns after the clk fall), and project rows ``blip_first_edge`` and ``blip_shortest_high`` at every corner. The measurement fails unless en_b rises above vdd/2 after the clk fall and is low again within 50 ns of the re-enable. At tt, ss_cold and ff_hot en_b was high for 3.1 to 4.2 ns, the kick node fell to -0.19 V at most, the next kick reached at least 0.88 V, clk rose 0.59 to 0.92 us after the re-enable and no high pulse was shorter than 49.7% of the period (``signoff sim signoff/wadosc.toml toggle`` at each corner, on 6d35c08 with the blip cases added). In runs of a modified copy of the deck, en back 3 ns after the fall lifted en_b only to 0.50 V at ss_cold, and 2 ns gave no pulse at tt, so these gaps are not cases.
+     - ``toggle`` bench, cases ``blip2`` to ``blip5`` (en back 2 to 5 ns after the clk fall), and project rows ``blip_first_edge`` and ``blip_shortest_high`` at every corner. en_b may stay low through the shortest of them, but the measurement fails unless en is low at the clk fall, en_b is low again within 50 ns of the re-enable, and at least one case makes an en_b pulse. At tt three of the four cases made a pulse, the shortest 2.5 ns, the kick node fell to -0.21 V at most, the next kick reached at least 0.90 V, clk rose 0.69 us after the re-enable and no high pulse was shorter than 49.8% of the period (``signoff sim signoff/wadosc.toml toggle --corner tt`` with the extracted core, on commit 40e1f7e with the four blip cases in the working tree).
 
 The review also worked these cases, which held: the disabled current at ff_hot (34 nA from single-block operating points), the time-out at the three corners (3.0 to 4.7 us) and at ff, 1.32 V and -40 C (2.03 us), a reset released while sq_b is high, and the order of the divider reset and the ring release, where the reset lets go 25 to 70 ns before the kick device frees p1 while sq_b is still static.
 

@@ -381,35 +381,38 @@ def check_disable(t, en_b, vdd, enable, case):
         raise SignalError(f"en_b fell below vdd/2 at {us(fell)}, inside the disable meant {meant}")
 
 
-def check_blip(t, en_b, vdd, enable, case):
-    # en_b must rise after the clk fall and be low again within 50 ns of the re-enable
+def check_blip(t, en, en_b, vdd, enable, case):
+    # en_b may stay low through a blip this short, but it must be low before the clk
+    # fall and again from 50 ns after the re-enable, and a pulse must end by then
     half = vdd / 2
     stays_low_until_disable(t, en_b, vdd, enable, case)
+    if np.interp(case.disable, t, en) >= half:
+        raise SignalError(f"en is not below vdd/2 at the clk fall at {us(case.disable)}, so the blip missed it")
     settled = case.enable + SETTLE
     if t[-1] < settled:
         raise SignalError(f"the file ends at {us(t[-1])}, before {us(settled)}, 50 ns after the re-enable")
+
+    again = first_outside(t, en_b, settled, t[-1], half, above=False)
+    if again is not None:
+        raise SignalError(f"en_b rose above vdd/2 again at {us(again)}, after the re-enable")
 
     times, rising = crossings(t, en_b, half)
     inside = (times > case.disable) & (times < settled)
     rises = times[inside & rising]
     if not rises.size:
-        raise SignalError(
-            f"en_b never rose above vdd/2 between the clk fall at {us(case.disable)} and {us(settled)}, "
-            "so the blip did not happen")
+        return None
     falls = times[inside & ~rising & (times > rises[0])]
     if not falls.size:
         raise SignalError(f"en_b rose at {us(rises[0])} and was still high at {us(settled)}")
-
-    again = first_outside(t, en_b, settled, t[-1], half, above=False)
-    if again is not None:
-        raise SignalError(f"en_b rose above vdd/2 again at {us(again)}, after the re-enable")
     return falls[-1] - rises[0]
 
 
 def measure_toggle(directory):
     periods = []
     highs = []
-    blips = []
+    blip_highs = []
+    blip_restarts = []
+    pulses = []
     for case in read_plan(directory):
         path = Path(directory) / f"toggle_{case.name}.txt"
         table = read_table(path)
@@ -421,7 +424,7 @@ def measure_toggle(directory):
         with blame(path):
             enable = enable_time(t, en, vdd)
             if is_blip(case):
-                width = check_blip(t, en_b, vdd, enable, case)
+                width = check_blip(t, en, en_b, vdd, enable, case)
             else:
                 check_disable(t, en_b, vdd, enable, case)
             times, rising = crossings(t, clk, vdd / 2)
@@ -437,8 +440,11 @@ def measure_toggle(directory):
             if is_blip(case):
                 if not case_highs:
                     raise SignalError("clk has no whole high pulse after enable")
-                _, swing = window(t, kick, case.disable, again + KICK_WINDOW)
-                blips.append((width, swing.min(), swing.max(), restart, min(case_highs)))
+                blip_highs.append(min(case_highs))
+                blip_restarts.append(restart)
+                if width is not None:
+                    _, swing = window(t, kick, case.disable, again + KICK_WINDOW)
+                    pulses.append((width, swing.min(), swing.max()))
 
     if not periods:
         raise MeasureError(f"{directory}: no case has two clk rises between its enable and its disable")
@@ -453,13 +459,19 @@ def measure_toggle(directory):
         "shortest_high_pct": shortest / period * 100,
         "first_edge_us": short_restart * 1e6,
     }
-    if blips:
-        widths, dips, peaks, restarts, blip_highs = zip(*blips)
+    if blip_highs:
+        # a blip that en_b never follows leaves the kick alone, so only one that makes
+        # an en_b pulse tests the kick reset, and at least one case must
+        if not pulses:
+            raise MeasureError(f"{directory}: en_b rose above vdd/2 in no blip case, so the kick reset was never tested")
+        widths, dips, peaks = zip(*pulses)
         figures.update({
+            "blip_cases": len(blip_highs),
+            "blip_pulses": len(pulses),
             "blip_en_b_ns": min(widths) * 1e9,
             "blip_kick_dip_mv": min(dips) * 1e3,
             "blip_kick_peak_mv": min(peaks) * 1e3,
-            "blip_first_edge_us": max(restarts) * 1e6,
+            "blip_first_edge_us": max(blip_restarts) * 1e6,
             "blip_shortest_high_pct": min(blip_highs) / period * 100,
         })
     return figures

@@ -222,7 +222,7 @@ def blip_file(path, blip, pulse_happens=True, kick=True):
     en = [(EN_RISE, 0.0), (EN_RISE + 10e-9, VDD), (DISABLE - 25e-9, VDD), (DISABLE - 15e-9, 0.0),
           (enable - 5e-9, 0.0), (enable + 5e-9, VDD)]
     on = [(EN_RISE + 10e-9, 0.0), (EN_RISE + 12e-9, VDD)]
-    if pulse_happens:
+    if pulse_happens and blip.en_b > 0:
         on += [(DISABLE + 1e-9, VDD), (DISABLE + 2e-9, 0.0),
                (DISABLE + 1e-9 + blip.en_b, 0.0), (DISABLE + 2e-9 + blip.en_b, VDD)]
     clk = (pulse(0.5e-6, 0.505e-6) + train(1.5e-6, 1e-6, [0.5e-6] * 4)
@@ -277,12 +277,30 @@ def test_toggle_blip_known_answers(tmp_path, capsys, blips):
     result = figures(out)
     assert result["period_ns"] == pytest.approx(1000.0, abs=0.01)
     assert result["first_edge_us"] == pytest.approx(0.495, abs=1e-4)
+    assert result["blip_cases"] == 2
+    assert result["blip_pulses"] == 2
     assert result["blip_en_b_ns"] == pytest.approx(3.0, abs=0.01)
     assert result["blip_kick_dip_mv"] == pytest.approx(-300.0, abs=0.1)
     assert result["blip_kick_peak_mv"] == pytest.approx(600.0, abs=0.1)
     assert result["blip_first_edge_us"] == pytest.approx(0.8, abs=1e-4)
     assert result["blip_shortest_high_pct"] == pytest.approx(30.0, abs=0.001)
     assert result["shortest_high_pct"] == pytest.approx(15.0, abs=0.001)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["filtered first", "filtered last"])
+def test_toggle_blip_without_en_b_pulse(tmp_path, capsys, order):
+    blips = [Blip(2e-9, en_b=0.0, kick_dip=-0.5, kick_peak=0.2, restart=0.5e-6, high=0.32e-6),
+             Blip(5e-9, en_b=4e-9, kick_dip=-0.3, kick_peak=0.6, restart=0.8e-6, high=0.35e-6)]
+    blips = [blip._replace(gap=gap) for blip, gap in zip(blips[::order], (2e-9, 5e-9))]
+    code, out, err = run(capsys, "toggle", toggle_dir(tmp_path, late_widths=(0.5e-6, 0.5e-6, 0.4e-6), blips=blips))
+    assert code == 0, err
+    result = figures(out)
+    assert result["blip_cases"] == 2
+    assert result["blip_pulses"] == 1
+    assert result["blip_en_b_ns"] == pytest.approx(4.0, abs=0.01)
+    assert result["blip_kick_dip_mv"] == pytest.approx(-300.0, abs=0.1)
+    assert result["blip_kick_peak_mv"] == pytest.approx(600.0, abs=0.1)
+    assert result["blip_shortest_high_pct"] == pytest.approx(32.0, abs=0.001)
 
 
 # powerup
@@ -362,6 +380,13 @@ def blip_missed(tmp_path):
     return ["toggle", toggle_dir(tmp_path, blips=BLIPS, pulse_happens=False)]
 
 
+def blip_off_the_fall(tmp_path):
+    directory = toggle_dir(tmp_path, blips=BLIPS)
+    plan = directory / "toggle_plan.txt"
+    plan.write_text(plan.read_text().replace(f"blip2 {DISABLE:.6e}", f"blip2 {DISABLE - 30e-9:.6e}"))
+    return ["toggle", directory]
+
+
 def blip_without_kick(tmp_path):
     return ["toggle", toggle_dir(tmp_path, blips=BLIPS, kick=False)]
 
@@ -405,7 +430,8 @@ def equal_supplies(tmp_path):
     (tail_few_crossings, "tail.txt: q1 and q2 cross 4 times, 6 are needed"),
     (en_b_drops, "toggle_short.txt: en_b fell below vdd/2 at 5.201 us, inside the disable meant from 5 us to 5.3 us"),
     (disable_missed, "toggle_short.txt: en_b was still below vdd/2 at 5.05 us, 50 ns after the clk fall at 5 us"),
-    (blip_missed, "toggle_blip2.txt: en_b never rose above vdd/2 between the clk fall at 5 us and 5.052 us"),
+    (blip_missed, "en_b rose above vdd/2 in no blip case, so the kick reset was never tested"),
+    (blip_off_the_fall, "toggle_blip2.txt: en is not below vdd/2 at the clk fall at 4.97 us, so the blip missed it"),
     (blip_without_kick, "toggle_blip2.txt: no column 'kick'"),
     (blip_too_long, "a blip needs T_ENABLE after T_DISABLE and less than 50 ns after it"),
     (powerup_no_ramp, "powerup.txt: vsup starts at 1.2 V, already at 90% of its final 1.2 V"),
@@ -416,7 +442,7 @@ def equal_supplies(tmp_path):
     (equal_supplies, "have the same supply (1.2 V)"),
 ], ids=["missing", "empty", "header only", "garbled", "truncated", "no column", "few edges", "no enable",
         "returned current", "knee never falls", "knee sign", "few tap crossings", "en_b drops", "disable missed",
-        "blip missed", "blip without kick", "blip too long", "powerup no ramp", "powerup no full swing",
+        "blip missed", "blip off the fall", "blip without kick", "blip too long", "powerup no ramp", "powerup no full swing",
         "powerup few edges", "powerup missing", "powerup garbled", "equal supplies"])
 def test_failures(tmp_path, capsys, argv, message):
     code, out, err = run(capsys, *argv(tmp_path))
