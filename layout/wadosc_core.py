@@ -16,8 +16,8 @@ LAYERS = {
 
 # ring bundle, bottom to top: shield, p1, shield, p2, shield, p3, shield
 LINE = 0.3
-BUNDLE = [4.0 + 1.3 * k for k in range(7)]
 # a wide gap keeps the tracks' side capacitance to the shields low
+BUNDLE = [4.0 + 1.3 * k for k in range(7)]
 TRACK = {1: BUNDLE[1], 2: BUNDLE[3], 3: BUNDLE[5]}
 
 # column features, x from the column origin
@@ -50,7 +50,7 @@ def device(name, x, y, **params):
     # one pcell variant per parameter set, made once and placed many times
     key = (name, tuple(sorted(params.items())))
     if key not in made:
-        made[key] = layout.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
+        made[key] = layout.create_cell(name, "SG13_dev", dict(params))
         if made[key] is None:
             # klayout -zz ignores sys.exit, so an exception carries the failure to make
             raise RuntimeError(f"SG13_dev has no pcell {name}; KLAYOUT_PATH must name the kit's klayout folder")
