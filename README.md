@@ -32,7 +32,7 @@ wadosc is a 1 MHz housekeeping clock macro for power-management chips on IHP SG1
 | en | input | enable, active high, CMOS levels |
 | clk | output | 1 MHz clock, held low while en is low, drives 20 fF |
 
-en may be tied to vdd. In the powerup bench, where vdd ramps to its corner value in 10 us and en follows it through 1 kOhm, the kick fires while vdd is still low and does little, and the ring starts from its own rest point all the same. The first full-swing clk rise came 0.52 to 1.15 us after vdd reached 90% at tt, ss_cold and ff_hot, and no later high pulse was shorter than 49.7% of the period. At the crossing ff, 1.08 V and 105 C the ring builds up while vdd passes 90%, and the shortest high pulse there was 41.5% (doc/crossings.md).
+en may be tied to vdd. In the powerup bench, where vdd ramps to its corner value in 10 us and en follows it through 1 kOhm, the kick fires while vdd is still low and does little, and the ring starts from its own rest point all the same. In the CI run under Results the first full-swing clk rise came 0.52 to 1.15 us after vdd reached 90% at tt, ss_cold and ff_hot, and no later high pulse was shorter than 49.7% of the period. At the crossing ff, 1.08 V and 105 C the ring builds up while vdd passes 90%, and the shortest high pulse there was 41.5% (doc/crossings.md).
 
 ## Operation
 
@@ -46,11 +46,11 @@ The core (ring, header with its pull-down, kick device and dummies) is drawn by 
 
 ![Drawn core](doc/wadosc_core_layout.png)
 
-The picture is made by `make plot` (layout/plot_core.py). The extraction gives 166 fF of wiring in the core, of which 13 fF loads each ring node, and 0.3 to 0.7 fF of coupling between ring nodes.
+The picture is made by `make plot` (layout/plot_core.py). The extraction in the CI run under Results gives 166 fF of wiring in the core, of which 13 fF loads each ring node, and 0.3 to 0.7 fF of coupling between ring nodes.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (`make check`) on a clean clone of commit 5fd6d84 with an empty HOME, with the kit's corners: tt is typical at 1.2 V and 27 C, ss_cold slow at 1.08 V and -40 C with slow passives, and ff_hot fast at 1.32 V and 105 C with fast passives. Every bench runs the whole macro with the core extracted from its layout (capacitance only) and the buffer, kick and enable as schematic netlists with estimated wire loads, so the netlist column names the core's view. Duty is given as the range over 20 mismatch samples at each corner. A dash marks a corner where the row is not set.
+Every figure below comes from one run of `.ci/run` (`make check`) on a clean clone of commit 11da8d1 with an empty HOME (a run on 5fd6d84, which draws the same geometry, gave the same figures), with the kit's corners: tt is typical at 1.2 V and 27 C, ss_cold slow at 1.08 V and -40 C with slow passives, and ff_hot fast at 1.32 V and 105 C with fast passives. Every bench runs the whole macro with the core extracted from its layout (capacitance only) and the buffer, kick and enable as schematic netlists with estimated wire loads, so the netlist column names the core's view. Duty is given as the range over 20 mismatch samples at each corner. A dash marks a corner where the row is not set.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
@@ -91,7 +91,7 @@ make crossings   # the crossings, outside CI, on 3 cores (JOBS=N for more)
 make plot        # doc/wadosc_core_layout.png from the built GDS
 ```
 
-The `.ci/run` above took 12 min 1 s on this machine (8 cores, 57 min 37 s of CPU), which puts a run on 2 cores at about 30 to 35 min by estimate (not run). One `osc` run of 14 us takes 16 to 27 s of CPU, one `toggle` run with its nine cases about 5 min at tt and one `powerup` run 32 to 67 s. Every simulation runs with a charge tolerance of 1e-16, without which the kit's MOS models stop at flip-flop edges (doc/notes/charge-tolerance.md).
+The `.ci/run` above took 11 min 57 s on this machine (8 cores, 60 min 10 s of CPU), which puts a run on 2 cores at about 30 to 35 min by estimate (not run). One `osc` run of 14 us takes 16 to 27 s of CPU, one `toggle` run with its nine cases about 5 min at tt and one `powerup` run 32 to 67 s. Every simulation runs with a charge tolerance of 1e-16, without which the kit's MOS models stop at flip-flop edges (doc/notes/charge-tolerance.md).
 
 ## Tools
 
