@@ -1,16 +1,17 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 KLAYOUT ?= klayout
+OPENVAF ?= openvaf
 PDK_ROOT ?= /opt/pdk
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 JOBS ?= 3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all osc layout plot rules test check crossings clean
+.PHONY: all osc layout model plot rules test check crossings clean
 
-all: layout osc
+all: layout model osc
 
-osc: layout
+osc: layout model
 	$(SIGNOFF) sim signoff/wadosc.toml osc --corner tt --samples 0
 
 # rebuilt every time, because a planted layout fault patches the script in a copy
@@ -18,6 +19,12 @@ layout:
 	rm -f build/gds/wadosc_core.gds
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/wadosc_core.py
 	@test -s build/gds/wadosc_core.gds
+
+model: build/wadosc.osdi
+
+build/wadosc.osdi: model/wadosc.va
+	mkdir -p build
+	$(OPENVAF) $< -o $@
 
 # doc/wadosc_core_layout.png is committed, and this target remakes it
 plot: layout
@@ -30,7 +37,7 @@ rules: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: layout test rules
+check: layout model test rules
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

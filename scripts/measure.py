@@ -15,6 +15,7 @@ KNEE_SHARE = 0.9
 SAME_SUPPLY = 1e-3
 RAMP_SHARE = 0.9
 KICK_WINDOW = 1e-6
+RING_SWING = 0.1
 
 
 class MeasureError(Exception):
@@ -511,6 +512,36 @@ def measure_powerup(path):
     }
 
 
+# ring model
+
+def measure_ring(path):
+    table = read_table(path)
+    t = table.axis()
+    tap = table.column("p1")
+
+    # the second half of the run only, so that the growth after the kick is left out
+    with blame(path):
+        start = t[-1] / 2
+        _, late = window(t, tap, start, t[-1])
+        swing = late.max() - late.min()
+        if swing < RING_SWING:
+            raise SignalError(f"p1 swings {swing * 1e3:.4g} mV in the second half of the run, so the ring has stopped")
+        times, rising = crossings(t, tap, (late.max() + late.min()) / 2)
+        rises = times[rising & (times > start)]
+        if rises.size < EDGES:
+            raise SignalError(f"p1 has {rises.size} rising crossings in the second half of the run, {EDGES} are needed")
+        tap_frequency = (rises.size - 1) / (rises[-1] - rises[0])
+
+    # the divide-by-two sits in the buffer, so clk runs at half the tap frequency
+    return {
+        "tap_freq_mhz": tap_frequency / 1e6,
+        "freq_mhz": tap_frequency / 2e6,
+        "amplitude_mv": swing * 1e3,
+        "tap_low_v": late.min(),
+        "tap_high_v": late.max(),
+    }
+
+
 # command line
 
 def parse(argv):
@@ -527,6 +558,8 @@ def parse(argv):
     toggle.add_argument("directory")
     powerup = commands.add_parser("powerup", help="first edge and shortest high pulse after a supply ramp")
     powerup.add_argument("file")
+    ring = commands.add_parser("ring", help="clock frequency of the ring model, half its tap frequency")
+    ring.add_argument("file")
     return parser.parse_args(argv)
 
 
@@ -541,8 +574,10 @@ def main(argv=None):
             figures = measure_tail(args.tail_file, args.knee_file)
         elif args.command == "toggle":
             figures = measure_toggle(args.directory)
-        else:
+        elif args.command == "powerup":
             figures = measure_powerup(args.file)
+        else:
+            figures = measure_ring(args.file)
     except MeasureError as error:
         print(error, file=sys.stderr)
         return 1

@@ -337,6 +337,33 @@ def test_powerup_known_answers(tmp_path, capsys, widths):
     assert result["kick_peak_mv"] == pytest.approx(250.0, abs=0.01)
 
 
+# ring model
+
+def ring_file(path, frequency=TAP_FREQUENCY, early=None, stop=20 * US, mean=0.6, amplitude=0.5):
+    t = np.linspace(0, stop, 20001)
+    rate = np.where(t < stop / 2, early or frequency, frequency)
+    phase = 2 * np.pi * np.concatenate(([0], np.cumsum(rate[1:] * np.diff(t))))
+    return write(path, time=t, p1=mean + amplitude * np.sin(phase + 0.3))
+
+
+@pytest.mark.parametrize("frequency", [1.7e6, 2.3e6])
+def test_ring_known_answers(tmp_path, capsys, frequency):
+    code, out, _ = run(capsys, "ring", ring_file(tmp_path / "ring.txt", frequency))
+    assert code == 0
+    found = figures(out)
+    assert found["tap_freq_mhz"] == pytest.approx(frequency / 1e6, rel=1e-3)
+    assert found["freq_mhz"] == pytest.approx(frequency / 2e6, rel=1e-3)
+    assert found["amplitude_mv"] == pytest.approx(1000, rel=1e-3)
+    assert found["tap_low_v"] == pytest.approx(0.1, abs=1e-3)
+    assert found["tap_high_v"] == pytest.approx(1.1, abs=1e-3)
+
+
+def test_ring_start_left_out(tmp_path, capsys):
+    # the first half of the run, where the ring grows from the kick, is not measured
+    code, out, _ = run(capsys, "ring", ring_file(tmp_path / "ring.txt", early=3e6))
+    assert code == 0
+    assert figures(out)["freq_mhz"] == pytest.approx(TAP_FREQUENCY / 2e6, rel=1e-3)
+
 # failures
 
 def missing_column(tmp_path):
@@ -440,10 +467,16 @@ def equal_supplies(tmp_path):
     (lambda tmp_path: ["powerup", tmp_path / "none.txt"], "none.txt: no such file"),
     (lambda tmp_path: ["powerup", CASES / "garbled.txt"], "garbled.txt line 4: not a number: '5.0000000O0e-08'"),
     (equal_supplies, "have the same supply (1.2 V)"),
+    (lambda tmp_path: ["ring", ring_file(tmp_path / "ring.txt", amplitude=0.02)],
+     "ring.txt: p1 swings 40 mV in the second half of the run, so the ring has stopped"),
+    (lambda tmp_path: ["ring", ring_file(tmp_path / "ring.txt", frequency=0.4e6)],
+     "ring.txt: p1 has 4 rising crossings in the second half of the run, 6 are needed"),
+    (lambda tmp_path: ["ring", write(tmp_path / "ring.txt", time=[0, 1e-6], p2=[0, 1])], "ring.txt: no column 'p1'"),
 ], ids=["missing", "empty", "header only", "garbled", "truncated", "no column", "few edges", "no enable",
         "returned current", "knee never falls", "knee sign", "few tap crossings", "en_b drops", "disable missed",
         "blip missed", "blip off the fall", "blip without kick", "blip too long", "powerup no ramp", "powerup no full swing",
-        "powerup few edges", "powerup missing", "powerup garbled", "equal supplies"])
+        "powerup few edges", "powerup missing", "powerup garbled", "equal supplies", "ring stopped",
+        "ring few crossings", "ring no column"])
 def test_failures(tmp_path, capsys, argv, message):
     code, out, err = run(capsys, *argv(tmp_path))
     assert code != 0
