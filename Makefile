@@ -7,7 +7,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 JOBS ?= 3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all osc layout model plot rules test check crossings clean
+.PHONY: all osc layout model plot rules test check crossings sweeps clean
 
 all: layout model osc
 
@@ -48,6 +48,10 @@ check: layout model test rules
 # corners beyond the three of sign-off, outside CI
 crossings:
 	$(SIGNOFF) run sweeps/crossings.toml -j $(JOBS)
+
+# frequency against supply and temperature, on the model with transistor points, outside CI
+sweeps: layout model
+	$(SIGNOFF) run sweeps/sweeps.toml -j $(JOBS)
 
 clean:
 	rm -rf build
