@@ -49,9 +49,11 @@ check: layout model test rules
 crossings:
 	$(SIGNOFF) run sweeps/crossings.toml -j $(JOBS)
 
-# frequency against supply and temperature, on the model with transistor points, outside CI
+# frequency against supply and temperature, on the model with transistor points, outside CI;
+# doc/sweeps.md takes the figures even when a row fails
 sweeps: layout model
-	$(SIGNOFF) run sweeps/sweeps.toml -j $(JOBS)
+	$(SIGNOFF) run sweeps/sweeps.toml -j $(JOBS); status=$$?; \
+	$(PYTHON) scripts/tables.py sweeps build/signoff/sweeps/spec/values.csv doc/sweeps.md && exit $$status
 
 clean:
 	rm -rf build
