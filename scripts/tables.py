@@ -9,6 +9,20 @@ from collections import defaultdict
 from pathlib import Path
 
 SWEEP_CORNERS = ("tt", "ss", "ff")
+MODEL_CORNERS = ("tt", "ss_cold", "ff_hot")
+MODEL_FIGURES = {
+    "r_kohm": "R (kOhm)",
+    "c_ff": "C (fF)",
+    "vr_v": "Vr (V)",
+    "ib_ua": "Ib (uA)",
+    "vc_v": "Vc (V)",
+    "vs_mv": "Vs (mV)",
+    "vd_mv": "Vd (mV)",
+    "gk_us_per_v": "gk (uS/V)",
+    "model_freq_mhz": "model clock frequency (MHz)",
+    "macro_freq_mhz": "macro clock frequency (MHz)",
+    "freq_error_pct": "model against macro (%)",
+}
 
 
 class TableError(Exception):
@@ -136,12 +150,44 @@ def sweeps(path):
     return lines[1:]
 
 
+# model parameters
+
+def read_log(path):
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise TableError(f"{path}: no such file") from None
+    figures = {}
+    for line in text.splitlines():
+        found = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if found:
+            try:
+                figures[found.group(1)] = float(found.group(2))
+            except ValueError:
+                raise TableError(f"{path}: not a number: '{found.group(2)}'") from None
+    return figures
+
+
+def model(directory):
+    logs = {corner: read_log(Path(directory) / corner / "command.log") for corner in MODEL_CORNERS}
+    lines = ["| Parameter | " + " | ".join(MODEL_CORNERS) + " |", "|---|" + "---|" * len(MODEL_CORNERS)]
+    for name, title in MODEL_FIGURES.items():
+        missing = [corner for corner in MODEL_CORNERS if name not in logs[corner]]
+        if missing:
+            raise TableError(f"{Path(directory) / missing[0] / 'command.log'}: no figure {name}")
+        lines.append(f"| {title} | " + " | ".join(figure(logs[corner][name]) for corner in MODEL_CORNERS) + " |")
+    return lines
+
+
 def parse(argv):
     parser = argparse.ArgumentParser(prog="tables.py", description="Tables of the documents from signoff's values.")
     commands = parser.add_subparsers(dest="command", required=True)
     sweep = commands.add_parser("sweeps", help="frequency against supply and temperature into doc/sweeps.md")
     sweep.add_argument("values")
     sweep.add_argument("doc")
+    parameters = commands.add_parser("model", help="fitted model parameters of each corner into doc/datasheet.md")
+    parameters.add_argument("directory", help="the model bench's folder, with a folder of each corner")
+    parameters.add_argument("doc")
     table = commands.add_parser("electrical", help="the electrical table of doc/datasheet.md")
     table.add_argument("doc")
     table.add_argument("pairs", nargs="+", metavar="CONFIG=VALUES")
@@ -156,6 +202,9 @@ def main(argv=None):
         if args.command == "sweeps":
             lines = sweeps(args.values)
             name = "sweeps"
+        elif args.command == "model":
+            lines = model(args.directory)
+            name = "model"
         else:
             pairs = [pair.split("=", 1) for pair in args.pairs]
             if any(len(pair) != 2 for pair in pairs):

@@ -124,3 +124,28 @@ def test_missing_values_fail(tmp_path, capsys):
     code, err = run(capsys, "sweeps", tmp_path / "none.csv", doc)
     assert code != 0
     assert "none.csv: no such file" in err
+
+
+# model parameters
+
+def model_logs(path, drop=None):
+    for k, corner in enumerate(tables.MODEL_CORNERS):
+        (path / corner).mkdir(parents=True)
+        names = [name for name in tables.MODEL_FIGURES if name != drop or corner != "ss_cold"]
+        (path / corner / "command.log").write_text("".join(f"{name} = {k + 1}.5\n" for name in names))
+
+
+def test_model_parameters(tmp_path, capsys):
+    model_logs(tmp_path / "model")
+    doc = write(tmp_path / "datasheet.md", DOC.format(name="model"))
+    code, err = run(capsys, "model", tmp_path / "model", doc)
+    assert code == 0, err
+    assert "| R (kOhm) | 1.5 | 2.5 | 3.5 |" in Path(doc).read_text()
+
+
+def test_model_missing_figure_fails(tmp_path, capsys):
+    model_logs(tmp_path / "model", drop="vd_mv")
+    doc = write(tmp_path / "datasheet.md", DOC.format(name="model"))
+    code, err = run(capsys, "model", tmp_path / "model", doc)
+    assert code != 0
+    assert "ss_cold/command.log: no figure vd_mv" in err

@@ -1,0 +1,113 @@
+# wadosc 1 MHz housekeeping clock
+
+wadosc is a 1 MHz clock macro for the housekeeping logic of power-management chips on IHP SG13G2. It runs from a single 1.08 to 1.32 V supply on sg13_lv devices over -40 to 105 C, draws about 6.5 uA while running and about 30 nA when disabled, and needs no bias, reference or trim from outside. The clock starts within about 1 us of the enable, and its duty cycle is 50% by construction.
+
+A three-stage ring of resistor-loaded NMOS common-source stages runs at 2 MHz. Each stage node carries a MIM capacitor, so the frequency is set by the kit's rhigh resistors and cap_cmim capacitors rather than by transistor delay. A differential buffer compares two mid-taps of the ring, so its threshold follows the ring's own level, and a divide-by-two turns the ring's two crossings per period into a clock of 50% duty. The enable opens PMOS headers in every current path, starts the ring with a one-shot kick, and takes the macro down only at a falling clock edge.
+
+## Block diagram
+
+```
+             +---------------+  en_b   +---------------------------------+
+  en ------->| wadosc_enable |-------->| wadosc_core                     |
+        +--->|               |--+      | header, rail pull-down          |
+        |    +---------------+  |      | stage 1 -p1-> stage 2 -p2->     |
+        |         en_d |  en_b  |      | stage 3 -p3-> back to stage 1   |
+        |              v        |      | kick NMOS on p1, dummies p2, p3 |
+        |    +---------------+  |      +---------------------------------+
+        |    | wadosc_kick   |--+----kick---^        | q1 q2 q3 (mid-taps)
+        |    +---------------+  |                    v
+        |                       |      +---------------------------------+
+        |                       +----->| wadosc_buffer                   |
+        |              en_b, en_d, kick| replica, tail bias, pair q1/q2  |
+        |                              | level restore, two inverters    |
+        |                              | divide-by-two, header, clamp    |
+        |                              +---------------------------------+
+        |                                              |
+        +------------------------- clk ----------------+----> clk
+```
+
+| Block | Netlist | Contents |
+|---|---|---|
+| wadosc_core | cells/wadosc_core.spice, drawn by layout/wadosc_core.py | PMOS header with rail pull-down, three stages (two 85 um rhigh strips, a 0.5/4 um NMOS and a 15.8 um cap_cmim each), the kick NMOS on p1 and equal dummies on p2 and p3 |
+| wadosc_buffer | cells/wadosc_buffer.spice | replica stage and tail bias, NMOS pair on q1 and q2 with a dummy on q3, level restore, two inverters, divide-by-two, headers and output clamp |
+| wadosc_kick | cells/wadosc_kick.spice | kick capacitor stepped by en_d, with its reset by en_b |
+| wadosc_enable | cells/wadosc_enable.spice | two set-dominant NOR latches that sample en at a falling clk edge, and the disable time-out |
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd | supply | 1.08 to 1.32 V |
+| vss | ground | substrate and return |
+| en | input | enable, active high, CMOS levels, may be tied to vdd |
+| clk | output | 1 MHz clock, held low while en is low, drives 20 fF |
+
+## Operation
+
+### Enable and start
+
+While en is low, en_b is high, every header is off, each switched rail is pulled to vss, the clamp holds clk low and the kick node is held at vss. When en rises, en_b falls at once and the rails come up. en_d follows a few nanoseconds later and steps the kick capacitor, so the kick NMOS holds p1 low for about 0.3 us and the ring leaves its symmetric point from a known side. The divide-by-two is held in reset until en_d is high and the kick is over, so the first clk rise comes from the ring and not from the reset.
+
+### First edge
+
+The ring grows from the kick and reaches full swing within a few periods. The first full-swing clk rise follows the rise of en by 0.6 to 0.9 us over the corners (first_edge in the electrical table), far inside the 20 us that the specification allows. Every high pulse from the first one on is whole, because the divider counts only crossings of the two mid-taps.
+
+![Start-up at tt](startup_tt.png)
+
+The start-up plot shows en, the mid-taps q1 and q2 and clk at tt, from the osc testbench on the macro with the core extracted from its layout.
+
+### Disable at a clk fall
+
+A falling en is sampled at the next falling edge of clk, so the last high phase of clk is whole and the disable has a whole low phase to finish. After the disable clk stays low. An enable that follows a disable of 0.3 us restarts the macro with a full kick, because the kick node is reset by en_b (reenable_first_edge). A pulse of en low that spans a clk fall and lasts only a few nanoseconds either passes through to en_b as a short disable or is lost, and neither case leaves a short clk pulse (blip_first_edge and blip_shortest_high).
+
+### Time-out
+
+If clk is stuck high, the disable cannot wait for a fall. A time-out in wadosc_enable then disables the macro all the same after 3.0 to 4.7 us over the corners (timeout), longer than one clk period at the slowest corner.
+
+### Power-up with en tied high
+
+en may be tied to vdd. The kick then fires while vdd is still low and does little, and the ring starts from its own rest point instead. With vdd ramping to its corner value in 10 us and en following it through 1 kOhm, the first full-swing clk rise comes within about 1.2 us of vdd reaching 90% (powerup_first_edge), and no later high pulse is short (powerup_shortest_high). At the crossing of fast devices, 1.08 V and 105 C the ring is still building up while vdd passes 90%, and the shortest high pulse there was 41.5% of the period against the 40% of the project's row (doc/crossings.md).
+
+## Electrical characteristics
+
+The rows of the specification come first, then the rows of the project. Limits are those of the specification or of the project's own rows, which hold at every corner unless the row is set at fewer. The corners are tt (typical, 1.2 V, 27 C), ss_cold (slow devices and passives, 1.08 V, -40 C) and ff_hot (fast devices and passives, 1.32 V, 105 C). Least and greatest are taken over every corner and mismatch sample that the row runs, and typical is the figure at tt (the median where mismatch samples run there). The netlist column names the netlist that the figure came from, and the bench column the testbench with the number of its runs.
+
+<!-- begin electrical: generated by scripts/tables.py, do not edit -->
+<!-- end electrical -->
+
+## Typical curves
+
+The frequency against supply and against temperature comes from the sweeps recorded in doc/sweeps.md. The lines are the Verilog-A model, fitted to the extracted core at every point, and the markers are the whole transistor macro with the extracted core.
+
+![Frequency against supply](freq_supply.png)
+
+![Frequency against temperature](freq_temperature.png)
+
+Over the supply range the frequency rises by about 15% at tt, so the supply pushing of about 56%/V misses the stretch row of 5%/V. Plain resistor-loaded stages push by about 50%/V, and a regulated ring rail is left for a later mode. Over temperature the frequency rises by about 16% at tt, because the rhigh resistance falls with temperature (from 641 to 458 kOhm at tt between -40 and 105 C, as fitted in the same sweep run).
+
+No period jitter figure is given. ngspice has no periodic noise analysis, its devices are silent in transient, and no estimate from .noise has been made.
+
+## Ring model
+
+model/wadosc.va is a continuous-time Verilog-A model of the ring for OpenVAF, compiled by `make model` into build/wadosc.osdi. Each of the three nodes obeys
+
+```
+C dv_k/dt = (Vr - v_k)/R - Ib (1 + tanh((v_(k-1) - Vc)/Vs)) tanh(v_k/Vd)
+```
+
+with v_0 = v_3. The first tanh is the stage's transconductance and its limit, and the second is the triode roll-off of the NMOS when its drain is low. The kick adds a conductance gk V(kick) from p1 to vss. The model stops at the ring, so its clock frequency is half the frequency of its taps.
+
+The model bench (scripts/model.py, bench model of signoff/wadosc.toml) takes every parameter from the core as it is simulated, extracted from its layout, at each corner. Stage 1 is swept through the core's ports, with p3 and p1 forced and the buffer on the mid-taps. R and Vr come from the current into p1 with the input low. Ib, Vc, Vs and Vd are fitted to the stage current over the box of input and output voltages that the model's taps sweep, found in five fixed rounds from a first box about the ring's DC point. C is the mean admittance of p1 at 1 MHz across that box, with p3 driven in antiphase so that the gate-drain capacitance of the stage counts as it does while the ring slews. The bench then runs the model and the osc testbench of the whole macro at the same corner and prints the error of the model's frequency.
+
+<!-- begin model: generated by scripts/tables.py, do not edit -->
+<!-- end model -->
+
+## Layout
+
+![Drawn core](wadosc_core_layout.png)
+
+The core is drawn by layout/wadosc_core.py from the kit's SG13_dev PCells and measures about 122 by 120 um. The three stages stand in a row of equal columns in one orientation, with a dummy column at each end, so each stage has the same neighbours. The ring nodes run on three Metal3 tracks of equal length with a vss shield between neighbours, because coupling between a stage's input and output counts about three times as much as the same capacitance to ground. The header sits in its own n-well at the left end with the rail pull-down in the substrate beside it, and a substrate tie runs along the whole bottom edge. The buffer, kick and enable are not drawn yet and are judged as schematic netlists with estimated wire loads.
+
+## Integration
+
+The macro needs a clean vdd within 1.08 to 1.32 V and the substrate at vss. clk should drive no more than 20 fF, for example one buffer placed next to the macro. The frequency follows the supply by about 56%/V, so a supply that moves during operation moves the clock with it.
