@@ -7,7 +7,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 JOBS ?= 3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all osc layout model plot rules test check crossings sweeps clean
+.PHONY: all osc layout model plots rules test check crossings sweeps clean
 
 all: layout model osc
 
@@ -26,9 +26,11 @@ build/wadosc.osdi: model/wadosc.va
 	mkdir -p build
 	$(OPENVAF) $< -o $@
 
-# doc/wadosc_core_layout.png is committed, and this target remakes it
-plot: layout
+# the committed pictures of doc/: the drawn core, and the datasheet curves from
+# the sweeps and the typical osc run of make check
+plots: layout
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/plot_core.py
+	$(PYTHON) scripts/plot.py
 
 # stands in for the rows tie_distance and wide_space_margin, which signoff does not run
 rules: layout

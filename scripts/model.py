@@ -24,9 +24,8 @@ AC_FREQUENCY = 1e6
 RING_STEP = 2e-9
 RING_STOP = 30e-6
 KICK_WIDTH = 0.3e-6
-FIT_ROUNDS = 5
+FIT_ROUNDS = 8
 WINDOW_MARGIN = 0.1
-SETTLED_PCT = 1.0
 C_LEVELS = 7
 
 
@@ -62,9 +61,16 @@ def simulate(directory, name, deck, outputs):
 
 # core decks
 
+def tap_wiring():
+    lines = re.findall(r"^x\w+ q[123] vss cparasitic .*$", top_level(), re.M)
+    if len(lines) != 3:
+        raise BenchError(f"{TOP} gives {len(lines)} wire loads on q1 to q3, 3 are expected")
+    return "\n".join(line.split(";")[0].replace(" vss ", " 0 ").strip() for line in lines)
+
+
 def core_deck(title, header, netlist, sources, control):
-    # the buffer loads the mid-taps as in the macro, with en_d low so that its
-    # divide-by-two is held in reset and the DC point is unique
+    # the buffer and the top level's wire loads sit on the mid-taps as in the macro,
+    # with en_d low so that the divide-by-two is held in reset and the DC point is unique
     return f"""{title}
 
 .include {header}
@@ -77,6 +83,7 @@ vend en_d 0 0
 xcore vdd 0 en_b kick p1 p2 p3 q1 q2 q3 wadosc_core
 xbuf vdd 0 en_b en_d kick q1 q2 q3 clk wadosc_buffer
 cload clk 0 20f
+{tap_wiring()}
 
 .control
 set wr_singlescale
@@ -186,6 +193,30 @@ wrdata ring.txt p1
     return measure_ring(Path(directory) / "ring.txt")
 
 
+def settle(levels, start, run, rounds=FIT_ROUNDS):
+    # a window whose grid points come back after others is a cycle on the sweep
+    # grid, so the last fit is made over the union of the cycle's windows
+    def key(window):
+        inside = levels[(levels >= window[0]) & (levels <= window[1])]
+        return (inside.min(), inside.max()) if inside.size else None
+
+    window, seen = start, []
+    for _ in range(rounds):
+        if key(window) in [key(old) for old in seen]:
+            break
+        seen.append(window)
+        window = run(window)
+    else:
+        raise BenchError(f"the fit window took {rounds} different places and did not repeat")
+
+    cycle = seen[[key(old) for old in seen].index(key(window)):]
+    if len(cycle) > 1:
+        union = (min(low for low, _ in cycle), max(high for _, high in cycle))
+        run(union)
+        return union, len(seen), len(cycle)
+    return cycle[0], len(seen), 1
+
+
 def top_level():
     text = TOP.read_text()
     found = re.search(r"^\.subckt wadosc .*?^\.ends\s*$", text, re.M | re.S)
@@ -233,19 +264,18 @@ def main(argv=None):
         # the law cannot follow the stage both at the crest of a full-swing input and
         # in the range that the ring visits, so it is fitted over a box about the DC
         # point first and then over the box that the model's taps sweep
-        window = (0.0, 2 * level)
-        model = None
-        for _ in range(FIT_ROUNDS):
-            fitted = window
-            stage = fit_stage(table, r, vr, window=fitted)
-            c = node_capacitance(directory, header, netlist, fitted)
-            previous = model and model["freq_mhz"]
+        result = {}
+
+        def run(window):
+            stage = fit_stage(table, r, vr, window=window)
+            c = node_capacitance(directory, header, netlist, window)
             model = ring_run(directory, {"r": r, "c": c, "vr": vr, **stage, "gk": gk}, vdd)
+            result.update(stage=stage, c=c, model=model)
             margin = WINDOW_MARGIN * (model["tap_high_v"] - model["tap_low_v"])
-            window = (model["tap_low_v"] - margin, model["tap_high_v"] + margin)
-        settle = 100 * (model["freq_mhz"] / previous - 1)
-        if abs(settle) > SETTLED_PCT:
-            raise BenchError(f"the model's frequency still moved {settle:.3g}% in the last round of the fit")
+            return model["tap_low_v"] - margin, model["tap_high_v"] + margin
+
+        fitted, rounds, cycle = settle(np.unique(table.vin), (0.0, 2 * level), run)
+        stage, c, model = result["stage"], result["c"], result["model"]
         macro = None if args.model_only else macro_run(directory, header, netlist)
     except (BenchError, FitError, MeasureError) as error:
         print(error, file=sys.stderr)
@@ -263,7 +293,8 @@ def main(argv=None):
         "balance_v": level,
         "window_low_v": fitted[0],
         "window_high_v": fitted[1],
-        "fit_settle_pct": settle,
+        "fit_rounds": rounds,
+        "fit_cycle": cycle,
         "model_freq_mhz": model["freq_mhz"],
     }
     if macro:

@@ -52,6 +52,40 @@ def test_kick_that_sources_current_fails(tmp_path):
         model.kick_conductance(tmp_path, table, 1.2)
 
 
+# fit window
+
+GRID = np.linspace(0, 1.2, 61)
+
+
+def fake_run(windows):
+    calls = []
+
+    def run(window):
+        calls.append(window)
+        return windows[min(len(calls) - 1, len(windows) - 1)] if isinstance(windows, list) else windows(window)
+    return run, calls
+
+
+def test_window_fixed_point():
+    run, calls = fake_run([(0.09, 0.77)])
+    assert model.settle(GRID, (0.0, 0.93), run) == ((0.09, 0.77), 2, 1)
+    assert calls == [(0.0, 0.93), (0.09, 0.77)]
+
+
+def test_window_cycle_takes_the_union():
+    # windows that alternate on the 20 mV grid, as at ff, 1.08 V, 105 C
+    run, calls = fake_run(lambda window: (0.17, 0.71) if window[0] < 0.165 else (0.15, 0.73))
+    window, rounds, cycle = model.settle(GRID, (0.0, 1.0), run)
+    assert (window, rounds, cycle) == ((0.15, 0.73), 3, 2)
+    assert calls[-1] == (0.15, 0.73)
+
+
+def test_window_that_never_repeats_fails():
+    run, _ = fake_run(lambda window: (window[0] + 0.05, window[1] + 0.05))
+    with pytest.raises(model.BenchError, match="took 8 different places"):
+        model.settle(GRID, (0.0, 0.5), run)
+
+
 # decks
 
 def test_top_level_is_the_schematic_wiring():
@@ -80,3 +114,9 @@ def test_runs_only_under_signoff(monkeypatch, capsys):
     out, err = capsys.readouterr()
     assert out == ""
     assert "SIGNOFF_DIR is not set" in err
+
+
+def test_tap_wiring_from_the_top_level():
+    lines = model.tap_wiring().splitlines()
+    assert [line.split()[1:3] for line in lines] == [["q1", "0"], ["q2", "0"], ["q3", "0"]]
+    assert all("cparasitic c=" in line and ";" not in line for line in lines)

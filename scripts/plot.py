@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from matplotlib.figure import Figure
+from matplotlib.lines import Line2D
+
+from measure import MeasureError, number, read_table
+
+CORNERS = {"ff": "tab:red", "tt": "black", "ss": "tab:blue"}
+SWEEPS = {
+    "supply": ("vdd", "1.2", "supply (V) at 27 °C"),
+    "temperature": ("temp", "27", "temperature (°C) at 1.2 V"),
+}
+SOURCES = ("model", "macro")
+WHERE = re.compile(r"(\w+) (\w+)=(\S+)")
+START = 0.5e-6
+STOP = 5e-6
+SIZE = (6, 4)
+DPI = 100
+
+
+class PlotError(Exception):
+    pass
+
+
+# sweeps table
+
+def read_text(path):
+    try:
+        return Path(path).read_text(encoding="utf-8", errors="replace")
+    except FileNotFoundError:
+        raise PlotError(f"{path}: no such file") from None
+    except OSError as error:
+        raise PlotError(f"{path}: cannot be read ({error.strerror})") from None
+
+
+def read_point(path, line, name, where, value, unit):
+    sweep = name.split("_", 1)[1]
+    key, example, _ = SWEEPS[sweep]
+    match = WHERE.fullmatch(where.strip())
+    x = match and number(match[3])
+    if x is None or match[2] != key:
+        raise PlotError(f"{path} line {line}: {name} at '{where}', a place like 'tt {key}={example}' is needed")
+    corner = match[1]
+    if corner not in CORNERS:
+        raise PlotError(
+            f"{path} line {line}: {name} at '{where}' names corner '{corner}', not one of {', '.join(CORNERS)}")
+    y = number(value)
+    if y is None or y <= 0:
+        raise PlotError(f"{path} line {line}: {name} at '{where}' has no positive frequency: '{value}'")
+    if unit.strip() != "MHz":
+        raise PlotError(f"{path} line {line}: {name} at '{where}' is in '{unit}', MHz is needed")
+    return corner, x, y
+
+
+def read_sweeps(path):
+    reader = csv.DictReader(read_text(path).splitlines())
+    missing = [name for name in ("row", "where", "value", "unit") if name not in (reader.fieldnames or ())]
+    if missing:
+        raise PlotError(f"{path}: no column '{missing[0]}'")
+
+    wanted = {f"{source}_{sweep}" for source in SOURCES for sweep in SWEEPS}
+    points = {name: {corner: {} for corner in CORNERS} for name in wanted}
+    seen = set()
+    try:
+        for entry in reader:
+            name = entry["row"]
+            if name not in wanted:
+                continue
+            fields = [entry[column] or "" for column in ("where", "value", "unit")]
+            corner, x, y = read_point(path, reader.line_num, name, *fields)
+            if x in points[name][corner]:
+                raise PlotError(f"{path} line {reader.line_num}: {name} at '{fields[0]}' is given twice")
+            points[name][corner][x] = y
+            seen.add(name)
+    except csv.Error as error:
+        raise PlotError(f"{path} line {reader.line_num}: {error}") from None
+
+    curves = {}
+    for sweep in SWEEPS:
+        for source in SOURCES:
+            name = f"{source}_{sweep}"
+            if name not in seen:
+                raise PlotError(f"{path}: no {name} rows")
+            for corner, values in points[name].items():
+                if not values:
+                    raise PlotError(f"{path}: {name} has no {corner} points")
+                if source == "model" and len(values) < 2:
+                    raise PlotError(f"{path}: {name} has one {corner} point, and a line needs two")
+                x, y = zip(*sorted(values.items()))
+                curves.setdefault(sweep, {}).setdefault(source, {})[corner] = (np.array(x), np.array(y))
+    return curves
+
+
+# start-up waveform
+
+def read_startup(path):
+    try:
+        table = read_table(path)
+        time = table.axis()
+        signals = {name: table.column(name) for name in ("en", "q1", "q2", "clk")}
+    except MeasureError as error:
+        raise PlotError(str(error)) from None
+    if time[0] > START or time[-1] < STOP:
+        raise PlotError(
+            f"{path}: the run covers {time[0] * 1e6:.4g} to {time[-1] * 1e6:.4g} us, "
+            f"and {START * 1e6:.4g} to {STOP * 1e6:.4g} us is needed")
+    return time, signals
+
+
+# figures
+
+def draw_sweep(curves, label):
+    figure = Figure(figsize=SIZE, dpi=DPI, layout="constrained")
+    axes = figure.add_subplot()
+    for corner, colour in CORNERS.items():
+        x, y = curves["model"][corner]
+        axes.plot(x, y, color=colour, linewidth=1.5)
+        axes.annotate(corner, (x[-1], y[-1]), xytext=(6, 0), textcoords="offset points",
+                      va="center", color=colour, fontsize=11)
+        x, y = curves["macro"][corner]
+        axes.plot(x, y, "o", color=colour, markersize=7, markeredgecolor="white")
+
+    axes.margins(x=0.1)
+    axes.set_xlabel(label)
+    axes.set_ylabel("clock frequency (MHz)")
+    axes.grid(alpha=0.3)
+    handles = [
+        Line2D([], [], color="dimgray", linewidth=1.5),
+        Line2D([], [], color="dimgray", marker="o", markersize=7, markeredgecolor="white", linestyle="none"),
+    ]
+    figure.legend(handles, ["Verilog-A model", "transistor macro, extracted core"],
+                  loc="outside upper center", ncols=2, frameon=False)
+    return figure
+
+
+def draw_startup(time, signals):
+    figure = Figure(figsize=SIZE, dpi=DPI, layout="constrained")
+    en, taps, clk = figure.subplots(3, 1, sharex=True, height_ratios=(1, 2, 1.3))
+    t = time * 1e6
+
+    en.plot(t, signals["en"], color="tab:gray")
+    en.set_ylabel("en (V)")
+    taps.plot(t, signals["q1"], color="tab:blue", label="q1")
+    taps.plot(t, signals["q2"], color="tab:orange", label="q2")
+    taps.set_ylabel("taps (V)")
+    taps.legend(loc="lower right", ncols=2, fontsize=9, framealpha=0.9)
+    clk.plot(t, signals["clk"], color="black")
+    clk.set_ylabel("clk (V)")
+    clk.set_xlabel("time (µs)")
+    clk.set_xlim(START * 1e6, STOP * 1e6)
+
+    for axes in (en, taps, clk):
+        axes.grid(alpha=0.3)
+    figure.align_ylabels()
+    return figure
+
+
+# command line
+
+def parse(argv):
+    parser = argparse.ArgumentParser(prog="plot.py", description="Datasheet curves of wadosc as PNG files.")
+    parser.add_argument("--sweeps", default="build/signoff/sweeps/spec/values.csv", help="values.csv of the sweeps")
+    parser.add_argument("--osc", default="build/signoff/wadosc/spec/osc/tt/osc.txt", help="osc run at tt")
+    parser.add_argument("--output", default="doc", help="folder for the PNG files")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    args = parse(argv)
+    try:
+        curves = read_sweeps(args.sweeps)
+        time, signals = read_startup(args.osc)
+    except PlotError as error:
+        print(error, file=sys.stderr)
+        return 1
+
+    figures = {f"freq_{sweep}.png": draw_sweep(curves[sweep], SWEEPS[sweep][2]) for sweep in SWEEPS}
+    figures["startup_tt.png"] = draw_startup(time, signals)
+    output = Path(args.output)
+    output.mkdir(parents=True, exist_ok=True)
+    for name, figure in figures.items():
+        figure.savefig(output / name, facecolor="white")
+        print(output / name)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
