@@ -40,8 +40,8 @@ The plan of wadosc was reviewed before design work by reviewers who had no part 
    * - DR6
      - A tanh model with small-signal gain and fitted limits misses the transistor frequency by up to 31%, because the device sinks several times its bias current at the input's crest and then enters triode.
      - high
-     - Stage current as a tanh of the input times a tanh of the drain voltage, fitted per corner.
-     - Not built yet: the model and its bench stand in ``signoff/pending`` (row ``model_freq``).
+     - Stage current as a tanh of the input times a tanh of the drain voltage, fitted per corner to stage 1 of the extracted core over the range of input and output voltage that the model's taps sweep. Fitted over the whole 0 to vdd grid, the law followed the crest that the ring never visits, the model read +3.5% at tt and +5.85% at ff_hot, and with another starting box it did not oscillate at ff_hot (doc/notes/model-fit-window.md).
+     - Locked row ``model_freq`` at every corner (bench ``model``), and ``make sweeps`` at 15 more points (doc/sweeps.md).
    * - DR7
      - At every disable the kick node is pulled far below ground and recovers slowly, so a re-enable soon after a disable gives a weak kick.
      - medium
@@ -149,7 +149,7 @@ Once every locked row except the model's was met on the schematic, the Layout an
      - With the core's layout key set, every simulation takes the core from its extracted GDS, so a fault planted in the core's schematic alone is never simulated and cannot be caught. The flat extracted core also has no stage subcircuit for a model bench to characterise.
      - high
      - The short-bench circuit fault is planted in the buffer, which stays schematic: its analog header gate is wired to en_d in place of en_b. The model bench will characterise stage 1 through the core's ports.
-     - Fault ``tests/faults/buffer_header_gate.patch`` in ``signoff/wadosc.toml``, caught by row ``idd_off`` (150 uA against 100 nA at ff_hot in ``signoff sim signoff/wadosc.toml off --corner ff_hot`` on a patched copy). The model bench is not built yet (pending rows ``model`` and ``wadosc:spec:model_freq``).
+     - Fault ``tests/faults/buffer_header_gate.patch`` in ``signoff/wadosc.toml``, caught by row ``idd_off`` (150 uA against 100 nA at ff_hot in ``signoff sim signoff/wadosc.toml off --corner ff_hot`` on a patched copy). The model bench characterises stage 1 through the core's ports, and its own fault is DR22.
    * - DR19
      - A rail pull-down NMOS drawn in the header's n-well would have its source and drain tied to the well at vdd, a short from vdd to vss.
      - high
@@ -165,3 +165,30 @@ Once every locked row except the model's was met on the schematic, the Layout an
      - medium
      - The three ring tracks run on Metal3 with equal length and a vss shield line between neighbours, 1 um from each track. The extraction gave 13 fF from each ring node to vss and 0.69, 0.70 and 0.30 fF between p1 and p2, p2 and p3, and p1 and p3 (166 fF of wiring on the whole core), and the node capacitor was set to 15.8 um, which puts the extracted core at 0.994 MHz at tt, 0.586 MHz at ss_cold and 1.557 MHz at ff_hot.
      - Row ``freq`` of ``signoff/wadosc_core.toml`` at every corner, figure ``wadosc_core.wiring_fF`` of its extraction (run ``signoff run signoff/wadosc_core.toml`` at commit 106c62d).
+
+The model bench as built (its recipe is in doc/datasheet.md, section Ring model) was reviewed by a reviewer who had no part in it and got the specification, the Model section of the plan and a description of the recipe with its results. The reviewer read the bench's scripts, ran the model bench twice (tt, and ff_hot at 1.08 V) and worked the rest offline from the logs of those runs. The findings and what now covers them are below. Checked and found sound: the symmetry of the three extracted stages (13.14, 12.82 and 13.13 fF to vss), the model's own transient against an offline integration of the fitted law (1.00413 against 1.00409 MHz), the capacitance method against a ring on the raw DC table, the steady clk period of the macro run, the tap swing of the model against the macro's, the admittance run at 1 MHz, and the unique DC point with the divide-by-two held in reset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR22
+     - The planted capacitor slip of DR18, placed in stage 3, moves no figure of the model. The model bench forces p3 with a voltage source, so neither the DC sweep nor the admittance run sees the capacitor of stage 3, and every fitted parameter and the model's frequency stay as they were (1.004 MHz at tt). The error of -21.0% comes from the macro alone, which the osc bench already catches through freq_typ.
+     - medium
+     - The slip goes into stage 1, the stage that the bench characterises, in the layout script and the schematic together. C at p1 then falls from 424.7 to 185.6 fF and the model runs at 2.293 MHz against 1.271 MHz for the macro, an error of +80.5% (``signoff sim signoff/wadosc.toml model --corner tt`` on a copy with the patch applied).
+     - Fault ``tests/faults/stage1_cap_length.patch`` with ``build = "make layout model"`` and ``fails = "spec:model_freq"`` in ``signoff/wadosc.toml``. DRC and LVS of ``wadosc_core`` pass with the patch applied.
+   * - DR23
+     - A fixed number of fit rounds can end in a cycle instead of a fixed point. At ff, 1.08 V and 105 C the window alternated between 0.16 to 0.72 V and 0.18 to 0.70 V on the 20 mV sweep grid, the model between 1.430 and 1.419 MHz, and the reported error was +1.96% after five rounds and +1.19% after four or six. A settle bound of 1% on the last round measured the size of the cycle, not convergence.
+     - medium
+     - Rounds go on until the grid points of a window repeat, at most eight. A cycle is fitted once more over the union of its windows, and a window that never repeats fails the bench. The bench prints the number of rounds and the length of the cycle.
+     - Tests of ``settle`` in ``tests/test_model.py`` (a fixed point, a two-window cycle and a window that never repeats), and the model bench at every corner.
+   * - DR24
+     - The characterisation decks left out the top level's wire loads on q1 to q3 (3 fF each), which the macro carries. A mid-tap capacitor counts at about a quarter of its value at p1, so the model's C was about 0.75 fF low and the model about 0.2% fast.
+     - low
+     - The decks take those wire loads from the top level, as the macro run takes the top level itself. C at p1 rose from 424.0 to 424.7 fF at tt.
+     - Model bench at every corner, test ``test_tap_wiring_from_the_top_level``.
