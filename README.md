@@ -3,6 +3,8 @@ wadosc
 
 wadosc is a 1 MHz housekeeping clock macro for power-management chips on IHP SG13G2. It runs from 1.08 to 1.32 V on sg13_lv devices over -40 to 105 C, draws a few microamperes, and needs no bias or reference from outside. A three-stage RC ring of NMOS common-source stages runs at 2 MHz. A differential buffer compares two ring taps, so its threshold follows the ring's own level, and a divide-by-two gives a clock of 50% duty. The enable opens PMOS headers in every current path and starts the ring with a one-shot kick.
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), describes the ports, the operation, every electrical figure over the corners, the curves and the ring model.
+
 ```
              +---------------+  en_b   +---------------------------------+
   en ------->| wadosc_enable |-------->| wadosc_core                     |
@@ -46,7 +48,7 @@ The core (ring, header with its pull-down, kick device and dummies) is drawn by 
 
 ![Drawn core](doc/wadosc_core_layout.png)
 
-The picture is made by `make plot` (layout/plot_core.py). The extraction in the CI run under Results gives 166 fF of wiring in the core, of which 13 fF loads each ring node, and 0.3 to 0.7 fF of coupling between ring nodes.
+The picture is made by `make plots` (layout/plot_core.py). The extraction in the CI run under Results gives 166 fF of wiring in the core, of which 13 fF loads each ring node, and 0.3 to 0.7 fF of coupling between ring nodes.
 
 ## Results
 
@@ -87,8 +89,10 @@ The crossings of process, supply, temperature and passives that the specificatio
 ```
 make             # builds the layout, runs osc at tt and prints its figures
 make check       # what CI runs: layout, tests of scripts/, own rule check, signoff run on each configuration, the pending list
+make model       # compiles the Verilog-A ring model into build/wadosc.osdi
 make crossings   # the crossings, outside CI, on 3 cores (JOBS=N for more)
-make plot        # doc/wadosc_core_layout.png from the built GDS
+make sweeps      # frequency against supply and temperature, outside CI, into doc/sweeps.md
+make plots       # the pictures of doc/ from the built GDS, the sweeps and the osc run at tt of make check
 ```
 
 The `.ci/run` above took 11 min 57 s on this machine (8 cores, 60 min 10 s of CPU), which puts a run on 2 cores at about 30 to 35 min by estimate (not run). One `osc` run of 14 us takes 16 to 27 s of CPU, one `toggle` run with its nine cases about 5 min at tt and one `powerup` run 32 to 67 s. Every simulation runs with a charge tolerance of 1e-16, without which the kit's MOS models stop at flip-flop edges (doc/notes/charge-tolerance.md).
@@ -99,8 +103,9 @@ The `.ci/run` above took 11 min 57 s on this machine (8 cores, 60 min 10 s of CP
 |---|---|
 | signoff | sign-off of every row over corners and mismatch, DRC, LVS and extraction of the core; its last line is the verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means that every failure is on the pending list) |
 | ngspice 45 with the IHP SG13G2 models (OSDI PSP) | every simulation |
+| OpenVAF (OpenVAF-reloaded) | compiles the Verilog-A ring model to OSDI for ngspice |
 | KLayout 0.30 with the kit's SG13_dev PCells | the layout of the core and its picture |
-| Python 3 with NumPy, pytest and the klayout module | measurement code and rule script in scripts/, and their tests |
+| Python 3 with NumPy, pytest, Matplotlib and the klayout module | measurement, fit, rule and document scripts in scripts/, and their tests |
 | GNU make | the commands above |
 
 ## Files
@@ -109,12 +114,16 @@ The `.ci/run` above took 11 min 57 s on this machine (8 cores, 60 min 10 s of CP
 |---|---|
 | cells/ | one hand-written SPICE subcircuit for each block, and the top level wadosc.spice |
 | layout/ | wadosc_core.py, the drawn core, and plot_core.py, its picture |
+| model/wadosc.va | the Verilog-A ring model |
 | benches/ | ngspice decks: osc, off, loopgain, tail, push, toggle, timeout, powerup |
 | scripts/measure.py | frequency, duty, first edge, current, amplitude, pushing, tail margin, toggle and power-up figures from what the decks write |
 | scripts/rules.py | LU.b tie distance and wide-metal spacing measured on a GDS |
+| scripts/model.py, scripts/stagefit.py | the model bench: characterisation of stage 1 of the core, the fit of the stage law, the model and macro runs |
+| scripts/tables.py, scripts/plot.py | the generated tables and the curves of doc/ |
 | signoff/ | wadosc.toml (whole macro), wadosc_core.toml (drawn core), the locked limits and the pending list |
-| sweeps/ | crossings.toml, the crossings run by `make crossings` |
+| sweeps/ | crossings.toml and sweeps.toml, run by `make crossings` and `make sweeps` |
 | tests/ | tests of scripts/, their cases, and the planted faults in tests/faults/ |
 | doc/design_review.rst | review findings, their fixes and what covers them |
-| doc/crossings.md | figures of the crossings |
+| doc/datasheet.md | the datasheet |
+| doc/crossings.md, doc/sweeps.md | figures of the crossings and of the sweeps |
 | doc/notes/ | design failures met, with cause and fix |
