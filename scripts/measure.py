@@ -544,6 +544,11 @@ def measure_ring(path):
 
 # command line
 
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def parse(argv):
     parser = argparse.ArgumentParser(prog="measure.py", description="Figures from the wadosc bench data.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -581,8 +586,7 @@ def main(argv=None):
     except MeasureError as error:
         print(error, file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
     return 0
 
 

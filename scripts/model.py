@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import MeasureError, measure_osc, measure_ring  # noqa: E402
+from measure import MeasureError, measure_osc, measure_ring, report  # noqa: E402
 from stagefit import FitError, fit_load, fit_stage, read_sweep  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -300,11 +300,11 @@ def main(argv=None):
     if macro:
         figures["macro_freq_mhz"] = macro["freq_mhz"]
         figures["freq_error_pct"] = 100 * (model["freq_mhz"] / macro["freq_mhz"] - 1)
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"{name} is {value}", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
+    undefined = [name for name, value in figures.items() if not math.isfinite(value)]
+    if undefined:
+        print(f"{undefined[0]} is {figures[undefined[0]]}", file=sys.stderr)
+        return 1
+    report(figures)
     return 0
 
 

@@ -5,7 +5,7 @@ from collections import namedtuple
 
 import numpy as np
 
-from measure import MeasureError, read_table
+from measure import MeasureError, read_table, report
 
 LOAD_POINTS = 3
 GRID_VALUES = 3
@@ -225,8 +225,7 @@ def main(argv=None):
     except FitError as error:
         print(error, file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
     return 0
 
 
