@@ -7,7 +7,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 JOBS ?= 3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all osc layout model plots rules test check crossings sweeps clean
+.PHONY: all osc layout model plots datasheet rules test check crossings sweeps clean
 
 all: layout model osc
 
@@ -32,9 +32,19 @@ plots: layout
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/plot_core.py
 	$(PYTHON) scripts/plot.py
 
+# the generated tables of doc/datasheet.md, from the runs of make check
+datasheet:
+	$(PYTHON) scripts/tables.py electrical doc/datasheet.md \
+		signoff/wadosc.toml=build/signoff/wadosc/spec/values.csv \
+		signoff/wadosc_core.toml=build/signoff/wadosc_core/spec/values.csv \
+		--printed rules=build/rules.txt --source "*=macro, extracted core" \
+		--source "model=model and macro, extracted core" --source "rules=drawn GDS (make rules)"
+	$(PYTHON) scripts/tables.py model build/signoff/wadosc/spec/model doc/datasheet.md
+
 # stands in for the rows tie_distance and wide_space_margin, which signoff does not run
 rules: layout
-	$(PYTHON) scripts/rules.py --check build/gds/wadosc_core.gds
+	$(PYTHON) scripts/rules.py --check build/gds/wadosc_core.gds > build/rules.txt
+	@cat build/rules.txt
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -93,6 +93,7 @@ make model       # compiles the Verilog-A ring model into build/wadosc.osdi
 make crossings   # the crossings, outside CI, on 3 cores (JOBS=N for more)
 make sweeps      # frequency against supply and temperature, outside CI, into doc/sweeps.md
 make plots       # the pictures of doc/ from the built GDS, the sweeps and the osc run at tt of make check
+make datasheet   # the generated tables of doc/datasheet.md from the runs of make check
 ```
 
 The `.ci/run` above took 11 min 57 s on this machine (8 cores, 60 min 10 s of CPU), which puts a run on 2 cores at about 30 to 35 min by estimate (not run). One `osc` run of 14 us takes 16 to 27 s of CPU, one `toggle` run with its nine cases about 5 min at tt and one `powerup` run 32 to 67 s. Every simulation runs with a charge tolerance of 1e-16, without which the kit's MOS models stop at flip-flop edges (doc/notes/charge-tolerance.md).
