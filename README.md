@@ -52,7 +52,7 @@ The picture is made by `make plots` (layout/plot_core.py). The extraction in the
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (`make check`) on a clean clone of commit 11da8d1 with an empty HOME (a run on 5fd6d84, which draws the same geometry, gave the same figures), with the kit's corners: tt is typical at 1.2 V and 27 C, ss_cold slow at 1.08 V and -40 C with slow passives, and ff_hot fast at 1.32 V and 105 C with fast passives. Every bench runs the whole macro with the core extracted from its layout (capacitance only) and the buffer, kick and enable as schematic netlists with estimated wire loads, so the netlist column names the core's view. Duty is given as the range over 20 mismatch samples at each corner. A dash marks a corner where the row is not set.
+Every figure below comes from one run of `.ci/run` (`make check`) on a clean clone of commit da9fd13 with an empty HOME, with the kit's corners: tt is typical at 1.2 V and 27 C, ss_cold slow at 1.08 V and -40 C with slow passives, and ff_hot fast at 1.32 V and 105 C with fast passives. Every bench runs the whole macro with the core extracted from its layout (capacitance only) and the buffer, kick and enable as schematic netlists with estimated wire loads, so the netlist column names the core's view. Duty is given as the range over 20 mismatch samples at each corner. A dash marks a corner where the row is not set.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
@@ -65,7 +65,7 @@ Every figure below comes from one run of `.ci/run` (`make check`) on a clean clo
 | duty, output duty cycle (%) | 40 to 60 | 49.96 to 49.97 | 49.96 to 49.97 | 49.95 to 49.96 | extracted core |
 | loop_gain, stage gain (V/V) | at least 2.5 | - | 6.16 | - | extracted core |
 | tail_headroom, tail margin above the knee (mV) | at least 50 | - | 166 | - | extracted core |
-| model_freq, model against transistors (%) | -5 to 5 | not built | not built | not built | model |
+| model_freq, model against transistors (%) | -5 to 5 | +0.88 | +1.17 | +1.69 | model and macro, extracted core |
 | pushing, stretch (%/V) | -5 to 5 | 56.4 (missed) | - | - | extracted core |
 | stage_gain, project row (V/V) | at least 2.5 | 4.90 | 6.16 | 3.42 | extracted core |
 | reenable_first_edge, project row (us) | at most 20 | 0.69 | 0.93 | 0.60 | extracted core |
@@ -78,7 +78,7 @@ Every figure below comes from one run of `.ci/run` (`make check`) on a clean clo
 | tie_distance, project row (um) | at most 20 | 2.12 | - | - | layout (make rules) |
 | wide_space_margin, project row (um) | at least 0 | 1.4 | - | - | layout (make rules) |
 
-The core passed DRC and LVS in that run, and both planted faults were caught: a buffer header gate wired to en_d fails idd_off, and a short drain strap in the layout fails LVS. Both configurations ended SIGNOFF OPEN. In signoff/wadosc.toml the open item is model_freq, because the Verilog-A model is not built yet. In signoff/wadosc_core.toml the open items are tie_distance and wide_space_margin, because signoff refuses a command bench that reads no netlist, so `make rules` (scripts/rules.py) holds those two rows in `make check` instead. The figures of those two rows are greatest and least values of the drawn GDS, not of a corner. The stretch row on supply pushing is not met, because plain stages push by about 50%/V and a regulated ring rail is left for a later mode.
+The core passed DRC and LVS in that run, and the three planted faults were caught: a buffer header gate wired to en_d fails idd_off, a capacitor length of 5.8 um in stage 1 (layout and schematic together) fails model_freq, and a short drain strap in the layout fails LVS. signoff/wadosc.toml ended SIGNOFF PASS. signoff/wadosc_core.toml ended SIGNOFF OPEN, and its open items are tie_distance and wide_space_margin, because signoff refuses a command bench that reads no netlist, so `make rules` (scripts/rules.py) holds those two rows in `make check` instead. The figures of those two rows are greatest and least values of the drawn GDS, not of a corner. The stretch row on supply pushing is not met, because plain stages push by about 50%/V and a regulated ring rail is left for a later mode. The model row compares the Verilog-A ring model, fitted at each corner to stage 1 of the extracted core, with the whole macro at the same corner. Its fitted parameters are in the datasheet, and `make sweeps` held it within 0.57 to 1.91% at 15 more points of supply and temperature (doc/sweeps.md).
 
 The blip cases take en low 20 ns before a clk fall and back 2 to 5 ns after it. In the same run en_b followed three of the four at tt and ff_hot and two at ss_cold, the shortest pulse at each corner lasting 2.1 to 4.2 ns, and the kick that followed reached 0.87 V or more.
 
@@ -96,7 +96,7 @@ make plots       # the pictures of doc/ from the built GDS, the sweeps and the o
 make datasheet   # the generated tables of doc/datasheet.md from the runs of make check
 ```
 
-The `.ci/run` above took 11 min 57 s on this machine (8 cores, 60 min 10 s of CPU), which puts a run on 2 cores at about 30 to 35 min by estimate (not run). One `osc` run of 14 us takes 16 to 27 s of CPU, one `toggle` run with its nine cases about 5 min at tt and one `powerup` run 32 to 67 s. Every simulation runs with a charge tolerance of 1e-16, without which the kit's MOS models stop at flip-flop edges (doc/notes/charge-tolerance.md).
+The `.ci/run` above took 12 min 0 s on this machine (8 cores, 58 min 12 s of CPU), which puts a run on 2 cores at about 30 to 35 min by estimate (not run). One `model` run takes about 1 min of CPU. One `osc` run of 14 us takes 16 to 27 s of CPU, one `toggle` run with its nine cases about 5 min at tt and one `powerup` run 32 to 67 s. Every simulation runs with a charge tolerance of 1e-16, without which the kit's MOS models stop at flip-flop edges (doc/notes/charge-tolerance.md).
 
 ## Tools
 
