@@ -80,6 +80,8 @@ Every figure below comes from one run of `.ci/run` (`make check`) on a clean clo
 
 The core passed DRC and LVS in that run, and the three planted faults were caught: a buffer header gate wired to en_d fails idd_off, a capacitor length of 5.8 um in stage 1 (layout and schematic together) fails model_freq, and a short drain strap in the layout fails LVS. signoff/wadosc.toml ended SIGNOFF PASS. signoff/wadosc_core.toml ended SIGNOFF OPEN, and its open items are tie_distance and wide_space_margin, because signoff refuses a command bench that reads no netlist, so `make rules` (scripts/rules.py) holds those two rows in `make check` instead. The figures of those two rows are greatest and least values of the drawn GDS, not of a corner. The stretch row on supply pushing is not met, because plain stages push by about 50%/V and a regulated ring rail is left for a later mode. The model row compares the Verilog-A ring model, fitted at each corner to stage 1 of the extracted core, with the whole macro at the same corner. Its fitted parameters are in the datasheet, and `make sweeps` held it within 0.57 to 1.91% at 15 more points of supply and temperature (doc/sweeps.md).
 
+`signoff run signoff/wadosc.toml --release` was run once, at commit 7c12392, and ended SIGNOFF PASS: 17 of 17 rows in 590 s, both faults of that configuration caught, and the stretch row pushing printed as missed at 56.4%/V. signoff/wadosc_core.toml was not run with `--release`, because its two geometry rows stay open as 'tool:' rows in signoff/pending while `make rules` holds them.
+
 The blip cases take en low 20 ns before a clk fall and back 2 to 5 ns after it. In the same run en_b followed three of the four at tt and ff_hot and two at ss_cold, the shortest pulse at each corner lasting 2.1 to 4.2 ns, and the kick that followed reached 0.87 V or more.
 
 The crossings of process, supply, temperature and passives that the specification's ranges allow beyond these three corners are run by `make crossings`, with the extracted core, and their figures are recorded in doc/crossings.md. Every row was met there.
