@@ -51,4 +51,4 @@ Every row was met. The model stays within 0.57 to 1.91% of the transistors at al
 
 ## Run
 
-The figures come from `make sweeps JOBS=6` at commit 181e499, which ended SIGNOFF PASS, its spec check taking 262 s on six jobs. The plots are made from the same run by `make plots`.
+The figures come from `make sweeps JOBS=6` at commit 214cd58, which ended SIGNOFF PASS, its spec check taking 262 s on six jobs. The plots are made from the same run by `make plots`.
