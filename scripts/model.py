@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import MeasureError, measure_osc, measure_ring, report  # noqa: E402
+from measure import MeasureError, measure_osc, measure_ring, read_table, report  # noqa: E402
 from stagefit import FitError, fit_load, fit_stage, read_sweep  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -115,13 +115,10 @@ wrdata kick.txt vout isrc""")
 
 
 def kick_conductance(directory, table, vdd):
-    try:
-        kick = np.loadtxt(Path(directory) / "kick.txt", skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"kick.txt cannot be read ({error})") from None
-    if kick.shape[1] != 3 or kick.shape[0] < 3:
-        raise BenchError(f"kick.txt has {kick.shape[0]} rows of {kick.shape[1]} columns, 3 columns and 3 rows are needed")
-    vout, isrc = kick[:, 1], kick[:, 2]
+    kick = read_table(Path(directory) / "kick.txt")
+    vout, isrc = kick.column("vout"), kick.column("isrc")
+    if vout.size < 3:
+        raise BenchError(f"kick.txt has {vout.size} rows, 3 are needed")
     low = table.vin == table.vin.min()
     without = np.interp(vout, table.vout[low], table.isrc[low])
     added = isrc - without
