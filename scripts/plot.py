@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import csv
-import re
 import sys
 from pathlib import Path
 
@@ -9,15 +7,15 @@ import numpy as np
 from matplotlib.figure import Figure
 from matplotlib.lines import Line2D
 
-from measure import MeasureError, number, read_table
+from measure import MeasureError, read_table
+from tables import TableError, read_sweeps as read_points
 
 CORNERS = {"ff": "tab:red", "tt": "black", "ss": "tab:blue"}
 SWEEPS = {
-    "supply": ("vdd", "1.2", "supply (V) at 27 °C"),
-    "temperature": ("temp", "27", "temperature (°C) at 1.2 V"),
+    "supply": "supply (V) at 27 °C",
+    "temperature": "temperature (°C) at 1.2 V",
 }
 SOURCES = ("model", "macro")
-WHERE = re.compile(r"(\w+) (\w+)=(\S+)")
 START = 0.5e-6
 STOP = 5e-6
 SIZE = (6, 4)
@@ -30,69 +28,28 @@ class PlotError(Exception):
 
 # sweeps table
 
-def read_text(path):
-    try:
-        return Path(path).read_text(encoding="utf-8", errors="replace")
-    except FileNotFoundError:
-        raise PlotError(f"{path}: no such file") from None
-    except OSError as error:
-        raise PlotError(f"{path}: cannot be read ({error.strerror})") from None
-
-
-def read_point(path, line, name, where, value, unit):
-    sweep = name.split("_", 1)[1]
-    key, example, _ = SWEEPS[sweep]
-    match = WHERE.fullmatch(where.strip())
-    x = match and number(match[3])
-    if x is None or match[2] != key:
-        raise PlotError(f"{path} line {line}: {name} at '{where}', a place like 'tt {key}={example}' is needed")
-    corner = match[1]
-    if corner not in CORNERS:
-        raise PlotError(
-            f"{path} line {line}: {name} at '{where}' names corner '{corner}', not one of {', '.join(CORNERS)}")
-    y = number(value)
-    if y is None or y <= 0:
-        raise PlotError(f"{path} line {line}: {name} at '{where}' has no positive frequency: '{value}'")
-    if unit.strip() != "MHz":
-        raise PlotError(f"{path} line {line}: {name} at '{where}' is in '{unit}', MHz is needed")
-    return corner, x, y
-
-
 def read_sweeps(path):
-    reader = csv.DictReader(read_text(path).splitlines())
-    missing = [name for name in ("row", "where", "value", "unit") if name not in (reader.fieldnames or ())]
-    if missing:
-        raise PlotError(f"{path}: no column '{missing[0]}'")
-
-    wanted = {f"{source}_{sweep}" for source in SOURCES for sweep in SWEEPS}
-    points = {name: {corner: {} for corner in CORNERS} for name in wanted}
-    seen = set()
     try:
-        for entry in reader:
-            name = entry["row"]
-            if name not in wanted:
-                continue
-            fields = [entry[column] or "" for column in ("where", "value", "unit")]
-            corner, x, y = read_point(path, reader.line_num, name, *fields)
-            if x in points[name][corner]:
-                raise PlotError(f"{path} line {reader.line_num}: {name} at '{fields[0]}' is given twice")
-            points[name][corner][x] = y
-            seen.add(name)
-    except csv.Error as error:
-        raise PlotError(f"{path} line {reader.line_num}: {error}") from None
+        points = read_points(path, [f"{source}_{sweep}" for source in SOURCES for sweep in SWEEPS])
+    except TableError as error:
+        raise PlotError(str(error)) from None
 
     curves = {}
     for sweep in SWEEPS:
         for source in SOURCES:
             name = f"{source}_{sweep}"
-            if name not in seen:
-                raise PlotError(f"{path}: no {name} rows")
-            for corner, values in points[name].items():
+            for corner in CORNERS:
+                values = points[name].get(corner, {})
                 if not values:
                     raise PlotError(f"{path}: {name} has no {corner} points")
                 if source == "model" and len(values) < 2:
                     raise PlotError(f"{path}: {name} has one {corner} point, and a line needs two")
-                x, y = zip(*sorted(values.items()))
+                for x, (y, unit, line) in values.items():
+                    if y <= 0:
+                        raise PlotError(f"{path} line {line}: {name} at {x:g} has no positive frequency: '{y:g}'")
+                    if unit.strip() != "MHz":
+                        raise PlotError(f"{path} line {line}: {name} at {x:g} is in '{unit}', MHz is needed")
+                x, y = zip(*sorted((x, y) for x, (y, _, _) in values.items()))
                 curves.setdefault(sweep, {}).setdefault(source, {})[corner] = (np.array(x), np.array(y))
     return curves
 
@@ -180,7 +137,7 @@ def main(argv=None):
         print(error, file=sys.stderr)
         return 1
 
-    figures = {f"freq_{sweep}.png": draw_sweep(curves[sweep], SWEEPS[sweep][2]) for sweep in SWEEPS}
+    figures = {f"freq_{sweep}.png": draw_sweep(curves[sweep], SWEEPS[sweep]) for sweep in SWEEPS}
     figures["startup_tt.png"] = draw_startup(time, signals)
     output = Path(args.output)
     output.mkdir(parents=True, exist_ok=True)

@@ -9,6 +9,7 @@ from collections import defaultdict
 from pathlib import Path
 
 SWEEP_CORNERS = ("tt", "ss", "ff")
+SWEEP_AXES = {"supply": "vdd", "temperature": "temp"}
 MODEL_CORNERS = ("tt", "ss_cold", "ff_hot")
 MODEL_FIGURES = {
     "r_kohm": "R (kOhm)",
@@ -35,6 +36,10 @@ def read_values(path):
             rows = list(csv.DictReader(handle))
     except FileNotFoundError:
         raise TableError(f"{path}: no such file") from None
+    except OSError as error:
+        raise TableError(f"{path}: cannot be read ({error.strerror})") from None
+    except csv.Error as error:
+        raise TableError(f"{path}: {error}") from None
     if not rows or set(rows[0]) != {"row", "where", "value", "unit", "netlist"}:
         raise TableError(f"{path}: not a values table with columns row, where, value, unit, netlist")
     values = defaultdict(list)
@@ -45,7 +50,7 @@ def read_values(path):
             raise TableError(f"{path} line {line}: not a number: '{entry['value']}'") from None
         if not math.isfinite(value):
             raise TableError(f"{path} line {line}: not a number: '{entry['value']}'")
-        values[entry["row"]].append((entry["where"], value, entry["unit"]))
+        values[entry["row"]].append((entry["where"], value, entry["unit"], line))
     return values
 
 
@@ -96,11 +101,11 @@ def electrical(pairs, sources, printed):
 
             # a figure of the drawn geometry, printed by a bench that signoff does not run
             if not found and name in printed.get(bench, {}):
-                found = [("geometry", printed[bench][name], row.get("unit", ""))]
+                found = [("geometry", printed[bench][name], row.get("unit", ""), None)]
             if not found:
                 raise TableError(f"{path}: no values of row {row['name']} of {config}")
-            numbers = [value for _, value, _ in found]
-            typical = [value for where, value, _ in found if where.split()[0] in ("tt", "geometry")]
+            numbers = [value for _, value, _, _ in found]
+            typical = [value for where, value, _, _ in found if where.split()[0] in ("tt", "geometry")]
             about = row.get("about", row["name"])
             if row.get("stretch"):
                 about += " (stretch)"
@@ -119,26 +124,43 @@ def electrical(pairs, sources, printed):
 
 # sweeps table
 
-def sweep_point(where, path):
+def sweep_point(where, path, line):
     found = re.fullmatch(r"(\w+) (vdd|temp)=(-?[\d.]+)", where)
     if not found or found.group(1) not in SWEEP_CORNERS:
-        raise TableError(f"{path}: cannot read the point '{where}'")
+        raise TableError(f"{path} line {line}: cannot read the point '{where}'")
     return found.group(1), found.group(2), float(found.group(3))
 
 
-def sweeps(path):
+def read_sweeps(path, names):
+    # row, corner and point to value, unit and line
     values = read_values(path)
+    points = {}
+    for name in names:
+        if name not in values:
+            raise TableError(f"{path}: no row {name}")
+        axis = SWEEP_AXES[name.rsplit("_", 1)[1]]
+        points[name] = {}
+        for where, value, unit, line in values[name]:
+            corner, key, x = sweep_point(where, path, line)
+            if key != axis:
+                raise TableError(f"{path} line {line}: {name} at '{where}', a place like 'tt {axis}=...' is needed")
+            entries = points[name].setdefault(corner, {})
+            if x in entries:
+                raise TableError(f"{path} line {line}: {name} at '{where}' is given twice")
+            entries[x] = (value, unit, line)
+    return points
+
+
+def sweeps(path):
+    kinds = ("model", "macro", "model_error")
+    points = read_sweeps(path, [f"{kind}_{sweep}" for sweep in SWEEP_AXES for kind in kinds])
     lines = []
-    for axis, title, unit in (("vdd", "Supply", "V"), ("temp", "Temperature", "C")):
-        suffix = "supply" if axis == "vdd" else "temperature"
+    for sweep, title, unit in (("supply", "Supply", "V"), ("temperature", "Temperature", "C")):
         table = defaultdict(dict)
-        for kind in ("model", "macro", "model_error"):
-            name = f"{kind}_{suffix}"
-            if name not in values:
-                raise TableError(f"{path}: no row {name}")
-            for where, value, _ in values[name]:
-                corner, _, point = sweep_point(where, path)
-                table[(corner, point)][kind] = value
+        for kind in kinds:
+            for corner, entries in points[f"{kind}_{sweep}"].items():
+                for point, (value, _, _) in entries.items():
+                    table[(corner, point)][kind] = value
         lines += [
             "",
             f"| {title} ({unit}) | " + " | ".join(
@@ -149,7 +171,7 @@ def sweeps(path):
             cells = []
             for corner in SWEEP_CORNERS:
                 entry = table.get((corner, point), {})
-                cells += [figure(entry[kind]) if kind in entry else "" for kind in ("model", "macro", "model_error")]
+                cells += [figure(entry[kind]) if kind in entry else "" for kind in kinds]
             lines.append(f"| {point:g} | " + " | ".join(cells) + " |")
     return lines[1:]
 
