@@ -36,16 +36,12 @@ def read_sweep(path):
     return Sweep(str(path), vin, vout, isrc)
 
 
-def source(sweep):
-    return getattr(sweep, "path", "sweep")
-
-
 def fit_load(sweep):
     low = sweep.vin == sweep.vin.min()
     vout, isrc = sweep.vout[low], sweep.isrc[low]
     if np.unique(vout).size < LOAD_POINTS:
         raise FitError(
-            f"{source(sweep)}: {np.unique(vout).size} vout values at the lowest vin "
+            f"{sweep.path}: {np.unique(vout).size} vout values at the lowest vin "
             f"({sweep.vin.min():.4g} V), {LOAD_POINTS} are needed for the load line")
 
     slope, offset = np.polyfit(vout, isrc, 1)
@@ -53,14 +49,14 @@ def fit_load(sweep):
         r = 1 / slope
         vr = -offset * r
     if not (np.isfinite(r) and r > 0):
-        raise FitError(f"{source(sweep)}: the load line at the lowest vin gives R = {r:.4g} ohm, it must be positive")
+        raise FitError(f"{sweep.path}: the load line at the lowest vin gives R = {r:.4g} ohm, it must be positive")
 
     # the rail is vdd less the header drop, so a rail far outside the vout sweep
     # means that the columns are swapped or that the input is not low there
     top = sweep.vout.max()
     if not (np.isfinite(vr) and 0 < vr <= (1 + RAIL_MARGIN) * top):
         raise FitError(
-            f"{source(sweep)}: the load line at the lowest vin gives Vr = {vr:.4g} V, "
+            f"{sweep.path}: the load line at the lowest vin gives Vr = {vr:.4g} V, "
             f"outside 0 to {(1 + RAIL_MARGIN) * top:.4g} V")
     return float(r), float(vr)
 
@@ -169,12 +165,12 @@ def fit_stage(sweep, r, vr, window=None):
     for name, values in (("vin", vin), ("vout", vout)):
         if np.unique(values).size < GRID_VALUES:
             raise FitError(
-                f"{source(sweep)}: {np.unique(values).size} {name} values, {GRID_VALUES} are needed for the fit")
+                f"{sweep.path}: {np.unique(values).size} {name} values, {GRID_VALUES} are needed for the fit")
 
     current = sweep.isrc + (vr - vout) / r
     top = current.max()
     if not top > 0:
-        raise FitError(f"{source(sweep)}: the stage current never rises above {top:.4g} A, it must be positive")
+        raise FitError(f"{sweep.path}: the stage current never rises above {top:.4g} A, it must be positive")
 
     # fit in units of the largest current to keep the normal equations well scaled
     scaled = current / top
@@ -186,19 +182,19 @@ def fit_stage(sweep, r, vr, window=None):
         if settled and (best is None or cost < best[1]):
             best = point, cost
     if best is None:
-        raise FitError(f"{source(sweep)}: the fit of the stage current does not converge from any starting point")
+        raise FitError(f"{sweep.path}: the fit of the stage current does not converge from any starting point")
 
     ib, vc, vs, vd = (float(value) for value in unpack(best[0]))
     ib *= top
     for name, value in (("Ib", ib), ("Vs", vs), ("Vd", vd)):
         if not (np.isfinite(value) and value > 0):
-            raise FitError(f"{source(sweep)}: the fit gives {name} = {value:.4g}, it must be positive")
+            raise FitError(f"{sweep.path}: the fit gives {name} = {value:.4g}, it must be positive")
 
     stage = {"ib": ib, "vc": vc, "vs": vs, "vd": vd}
     share = residual_share(sweep, r, vr, stage)
     if share > RESIDUAL_SHARE:
         raise FitError(
-            f"{source(sweep)}: the fit leaves an rms residual of {share:.1%} of the largest "
+            f"{sweep.path}: the fit leaves an rms residual of {share:.1%} of the largest "
             f"stage current ({top:.4g} A), at most {RESIDUAL_SHARE:.0%} is trusted")
     return stage
 
