@@ -98,7 +98,7 @@ make plots       # the pictures of doc/ from the built GDS, the sweeps and the o
 make datasheet   # the generated tables of doc/datasheet.md from the runs of make check
 ```
 
-The `.ci/run` above took 12 min 0 s on this machine (8 cores, 58 min 12 s of CPU), which puts a run on 2 cores at about 30 to 35 min by estimate (not run). One `model` run takes about 1 min of CPU. One `osc` run of 14 us takes 16 to 27 s of CPU, one `toggle` run with its nine cases about 5 min at tt and one `powerup` run 32 to 67 s. Every simulation runs with a charge tolerance of 1e-16, without which the kit's MOS models stop at flip-flop edges (doc/notes/charge-tolerance.md).
+The `.ci/run` above took 12 min 0 s on this machine (8 cores, 58 min 12 s of CPU), which puts a run on 2 cores at about 30 to 35 min by estimate (not run). One `model` run takes about 45 s of CPU at tt (`signoff sim signoff/wadosc.toml model --corner tt`). One `osc` run of 14 us takes 16 to 27 s of CPU, one `toggle` run with its nine cases about 5 min at tt and one `powerup` run 32 to 67 s. Every simulation runs with a charge tolerance of 1e-16, without which the kit's MOS models stop at flip-flop edges (doc/notes/charge-tolerance.md).
 
 ## Tools
 
