@@ -88,7 +88,7 @@ def section(text, name, lines, path):
 
 # electrical table
 
-def electrical(pairs, sources, printed):
+def electrical(pairs, sources):
     lines = [
         "| Parameter | Limit | Least | Typical | Greatest | Unit | Netlist | Bench |",
         "|---|---|---|---|---|---|---|---|",
@@ -96,16 +96,12 @@ def electrical(pairs, sources, printed):
     for config, path in pairs:
         values = read_values(path)
         for row in read_rows(config):
-            bench, name = row["figure"].split(".", 1)
+            bench = row["figure"].split(".", 1)[0]
             found = values.get(row["name"])
-
-            # a figure of the drawn geometry, printed by a bench that signoff does not run
-            if not found and name in printed.get(bench, {}):
-                found = [("geometry", printed[bench][name], row.get("unit", ""), None)]
             if not found:
                 raise TableError(f"{path}: no values of row {row['name']} of {config}")
             numbers = [value for _, value, _, _ in found]
-            typical = [value for where, value, _, _ in found if where.split()[0] in ("tt", "geometry")]
+            typical = [value for where, value, _, _ in found if where.split()[0] == "tt"]
             about = row.get("about", row["name"])
             if row.get("stretch"):
                 about += " (stretch)"
@@ -219,8 +215,6 @@ def parse(argv):
     table.add_argument("pairs", nargs="+", metavar="CONFIG=VALUES")
     table.add_argument("--source", action="append", default=[], metavar="BENCH=TEXT",
                        help="netlist named for a bench's rows, * for the rest")
-    table.add_argument("--printed", action="append", default=[], metavar="BENCH=FILE",
-                       help="name = value lines of a bench that signoff does not run")
     return parser.parse_args(argv)
 
 
@@ -240,10 +234,7 @@ def main(argv=None):
             if any("=" not in source for source in args.source):
                 raise TableError("each source must read BENCH=TEXT")
             sources = dict(source.split("=", 1) for source in args.source)
-            if any("=" not in entry for entry in args.printed):
-                raise TableError("each printed file must read BENCH=FILE")
-            printed = {bench: read_log(path) for bench, path in (entry.split("=", 1) for entry in args.printed)}
-            lines = electrical(pairs, sources, printed)
+            lines = electrical(pairs, sources)
             name = "electrical"
         doc = Path(args.doc)
         try:

@@ -65,18 +65,6 @@ about = "Supply current when disabled"
     assert text.endswith("text after\n")
 
 
-def test_electrical_printed_geometry(tmp_path, capsys):
-    config = write(tmp_path / "core.toml", '[[spec]]\nname = "tie_distance"\nfigure = "rules.tie_distance_um"\n'
-                                          'max = 20\nunit = "um"\nabout = "Tie distance"\n')
-    table = values(tmp_path / "values.csv", ["freq,tt,0.994,MHz,layout"])
-    rules = write(tmp_path / "rules.txt", "tie_distance_um = 2.121\nwide_lines = 33\n")
-    doc = write(tmp_path / "datasheet.md", DOC.format(name="electrical"))
-    code, err = run(capsys, "electrical", doc, f"{config}={table}", "--printed", f"rules={rules}",
-                    "--source", "rules=drawn GDS")
-    assert code == 0, err
-    assert "| Tie distance | at most 20 | 2.121 | 2.121 | 2.121 | um | drawn GDS | rules (1 run) |" in Path(doc).read_text()
-
-
 def test_electrical_missing_row_fails(tmp_path, capsys):
     config = write(tmp_path / "macro.toml", '[[spec]]\nname = "duty"\nfigure = "osc.duty_pct"\nmin = 40\n')
     table = values(tmp_path / "values.csv", ["freq,tt,0.994,MHz,schematic"])
