@@ -5,8 +5,9 @@ xrtop rail mid vss rhigh w=0.5u l=85u b=0          ; 276k, whole load 551k sets 
 xrbot mid out vss rhigh w=0.5u l=85u b=0
 
 * gain device
-xm1 out in vss vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* a long narrow device keeps the gain near 5 at tt, so ff_hot stays above 3
+xm1 out in vss vss sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* wide for the regulated rail, so the ring sits low and leaves enough drop on the load
+* for a gain above 3 at ff_hot
 
 * node capacitance
 xc1 out vss cap_cmim w=15.8u l=15.8u                ; 374 fF, about 90% of the node
@@ -29,5 +30,9 @@ x3 rail vss p2 p3 q3 wadosc_stage
 xmk p1 kick vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmd2 p2 vss vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmd3 p3 vss vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* end-column capacitors, so every stage capacitor has a neighbour on each side
+xcd1 vss vss cap_cmim w=15.8u l=15.8u
+xcd2 vss vss cap_cmim w=15.8u l=15.8u
 
 .ends

@@ -14,10 +14,14 @@ LAYERS = {
     "Metal1.text": (8, 25), "Metal2.text": (10, 25), "Metal3.text": (30, 25),
 }
 
+# gain device width, and the gate contact above it
+GAIN_W = 2.0
+GATE_Y = 2.0 + GAIN_W + 0.1
+
 # ring bundle, bottom to top: shield, p1, shield, p2, shield, p3, shield
 LINE = 0.3
 # a wide gap keeps the tracks' side capacitance to the shields low
-BUNDLE = [4.0 + 1.3 * k for k in range(7)]
+BUNDLE = [GATE_Y + 1.4 + 1.3 * k for k in range(7)]
 TRACK = {1: BUNDLE[1], 2: BUNDLE[3], 3: BUNDLE[5]}
 
 # column features, x from the column origin
@@ -81,17 +85,17 @@ label("Metal1", "vss", X_LEFT + 1.0, 0.4)
 
 def devices(x, gate_to_vss, kick_to_vss):
     # gain device, source on the left
-    device("nmos", x + 13.5, 2.0, w="0.5u", l="4u", ng=1)
+    device("nmos", x + 13.5, 2.0, w=f"{GAIN_W:g}u", l="4u", ng=1)
     rect("Metal1", x + 13.57, 0.4, x + 13.73, 2.5)
-    rect("GatPoly", x + 15.69, 2.6, x + 15.99, 2.9)
-    poly_contact(x + GATE_X, 2.98)
+    rect("GatPoly", x + 15.69, GATE_Y, x + 15.99, GATE_Y + 0.3)
+    poly_contact(x + GATE_X, GATE_Y + 0.38)
     if gate_to_vss:
-        rect("Metal1", x + 15.71, 2.86, x + 18.11, 3.16)
-        rect("Metal1", x + 17.95, 0.4, x + 18.11, 3.16)
+        rect("Metal1", x + 15.71, GATE_Y + 0.26, x + 18.11, GATE_Y + 0.56)
+        rect("Metal1", x + 17.95, 0.4, x + 18.11, GATE_Y + 0.56)
     else:
-        rect("Metal1", x + 15.71, 2.9, x + 15.97, 3.4)
-        via("Metal1", "Metal2", x + GATE_X, 3.3)
-        rect("Metal2", x + 15.69, 3.2, x + 15.99, BUNDLE[-1] + LINE)
+        rect("Metal1", x + 15.71, GATE_Y + 0.3, x + 15.97, GATE_Y + 0.8)
+        via("Metal1", "Metal2", x + GATE_X, GATE_Y + 0.7)
+        rect("Metal2", x + 15.69, GATE_Y + 0.6, x + 15.99, BUNDLE[-1] + LINE)
 
     # kick device or its dummy, drain on the left
     device("nmos", x + 20.2, 2.0, w="0.5u", l="0.5u", ng=1)
@@ -154,6 +158,13 @@ def dummy(column):
     for y in (bottom, top_y):
         rect("Metal1", x + 6.0, y, x + STRIP_B + 0.48, y + 0.26)
     rect("Metal1", x + 6.0, 0.4, x + 6.3, top_y + 0.26)
+
+    # dummy capacitor, both plates to vss through one stack on its own spine
+    device("cmim", x + CAP_X, CAP_Y, w=f"{CAP_W:g}u", l=f"{CAP_W:g}u")
+    rect("TopMetal1", x + 17.4, TAP_Y - 0.82, x + 18.9, TAP_Y + 0.82)
+    rect("Metal5", x + 18.3, TAP_Y - 0.3, x + 19.8, TAP_Y + 0.3)
+    via("Metal1", "TopMetal1", x + SPINE_X, TAP_Y)
+    rect("Metal1", x + 19.5, 0.4, x + 19.8, TAP_Y + 0.2)
 
 
 for column in range(COLUMNS):
