@@ -281,6 +281,44 @@ def measure_push(paths):
     }
 
 
+ROOM = 27.0
+
+
+def measure_drift(paths):
+    runs = []
+    for path in paths:
+        table = read_table(path)
+        t = table.axis()
+        vdd = table.supply()
+        celsius = table.column("celsius")
+        if np.ptp(celsius) > 0:
+            raise MeasureError(f"{path}: the temperature changes within the run")
+        clk = table.column("clk")
+        with blame(path):
+            _, _, frequency, _ = cycles(t, clk, vdd)
+        runs.append((float(celsius[0]), frequency, path))
+
+    runs.sort(key=lambda run: run[0])
+    for lower, upper in zip(runs, runs[1:]):
+        if upper[0] == lower[0]:
+            raise MeasureError(f"{lower[2]} and {upper[2]} ran at the same temperature ({lower[0]:g} C)")
+    room = [frequency for celsius, frequency, _ in runs if celsius == ROOM]
+    if len(runs) < 3 or not room or runs[0][0] >= ROOM or runs[-1][0] <= ROOM:
+        raise MeasureError(f"drift needs a run at {ROOM:g} C and one on each side of it, and got "
+                           + ", ".join(f"{celsius:g} C" for celsius, _, _ in runs))
+    deviations = [100 * (frequency / room[0] - 1) for _, frequency, _ in runs]
+    worst = max(deviations, key=abs)
+
+    return {
+        "freq_cold_mhz": runs[0][1] / 1e6,
+        "freq_room_mhz": room[0] / 1e6,
+        "freq_hot_mhz": runs[-1][1] / 1e6,
+        "drift_cold_pct": deviations[0],
+        "drift_hot_pct": deviations[-1],
+        "drift_pct": worst,
+    }
+
+
 def measure_tail(tail_path, knee_path):
     table = read_table(tail_path)
     t = table.axis()
@@ -556,6 +594,8 @@ def parse(argv):
     osc.add_argument("file")
     push = commands.add_parser("push", help="frequency pushing from three runs at different supplies")
     push.add_argument("files", nargs="+")
+    drift = commands.add_parser("drift", help="frequency against temperature from runs at three or more temperatures")
+    drift.add_argument("files", nargs="+")
     tail = commands.add_parser("tail", help="tail headroom above the knee")
     tail.add_argument("tail_file")
     tail.add_argument("knee_file")
@@ -575,6 +615,8 @@ def main(argv=None):
             figures = measure_osc(args.file)
         elif args.command == "push":
             figures = measure_push(args.files)
+        elif args.command == "drift":
+            figures = measure_drift(args.files)
         elif args.command == "tail":
             figures = measure_tail(args.tail_file, args.knee_file)
         elif args.command == "toggle":

@@ -145,6 +145,54 @@ def test_push_known_answer_and_sign(tmp_path, capsys, low, high, pushing):
     assert result["pushing_pct_per_v"] == pytest.approx(pushing, rel=1e-4)
 
 
+# drift
+
+def drift_file(path, celsius, frequency):
+    path = push_file(path, VDD, frequency)
+    table = np.loadtxt(path, skiprows=1)
+    return write(path, time=table[:, 0], vsup=VDD, celsius=celsius, clk=table[:, 2])
+
+
+@pytest.mark.parametrize("cold, hot, worst", [(0.95e6, 1.03e6, -5.0), (1.03e6, 0.95e6, -5.0), (0.98e6, 1.06e6, 6.0)])
+def test_drift_known_answer_in_any_order(tmp_path, capsys, cold, hot, worst):
+    files = [drift_file(tmp_path / "hot.txt", 105, hot),
+             drift_file(tmp_path / "room.txt", 27, 1.0e6),
+             drift_file(tmp_path / "cold.txt", -40, cold)]
+    code, out, err = run(capsys, "drift", *files)
+    assert code == 0, err
+    result = figures(out)
+    assert result["freq_cold_mhz"] == pytest.approx(cold / 1e6, rel=1e-5)
+    assert result["freq_room_mhz"] == pytest.approx(1.0, rel=1e-5)
+    assert result["freq_hot_mhz"] == pytest.approx(hot / 1e6, rel=1e-5)
+    assert result["drift_cold_pct"] == pytest.approx(100 * (cold / 1e6 - 1), abs=1e-3)
+    assert result["drift_hot_pct"] == pytest.approx(100 * (hot / 1e6 - 1), abs=1e-3)
+    assert result["drift_pct"] == pytest.approx(worst, abs=1e-3)
+
+
+def test_drift_needs_room_temperature(tmp_path, capsys):
+    files = [drift_file(tmp_path / "a.txt", -40, 1e6), drift_file(tmp_path / "b.txt", 25, 1e6),
+             drift_file(tmp_path / "c.txt", 105, 1e6)]
+    code, out, err = run(capsys, "drift", *files)
+    assert code != 0 and out == ""
+    assert "drift needs a run at 27 C and one on each side of it, and got -40 C, 25 C, 105 C" in err
+
+
+def test_drift_same_temperature_fails(tmp_path, capsys):
+    files = [drift_file(tmp_path / "a.txt", 27, 1e6), drift_file(tmp_path / "b.txt", 27, 1e6),
+             drift_file(tmp_path / "c.txt", 105, 1e6)]
+    code, out, err = run(capsys, "drift", *files)
+    assert code != 0 and out == ""
+    assert "ran at the same temperature (27 C)" in err
+
+
+def test_drift_without_temperature_fails(tmp_path, capsys):
+    files = [push_file(tmp_path / "a.txt", VDD, 1e6), drift_file(tmp_path / "b.txt", 27, 1e6),
+             drift_file(tmp_path / "c.txt", 105, 1e6)]
+    code, out, err = run(capsys, "drift", *files)
+    assert code != 0 and out == ""
+    assert "a.txt: no column 'celsius'" in err
+
+
 # tail
 
 def tail_file(path, dip=None, cycles=5):

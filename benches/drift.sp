@@ -1,0 +1,46 @@
+wadosc frequency at -40, 27 and 105 C
+
+.include ../cells/wadosc.spice
+
+* each run starts disabled and is enabled at 1 us, so it measures the settled
+* clock of a fresh start at that temperature
+.param vdd=1.2
+vdd vdd 0 {vdd}
+ven enp 0 pwl(0 0 1u 0 1.01u {vdd})
+ren enp en 1k
+cload clk 0 20f
+xdut vdd 0 en clk wadosc
+
+.include disabled_start.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vdd en clk
+
+set celsius = -40
+option temp=$celsius
+reset
+tran 5n 11u
+let vsup = v(vdd)
+let celsius = 0 * vsup + $celsius
+wrdata drift_cold.txt vsup celsius en clk
+
+set celsius = 27
+option temp=$celsius
+reset
+tran 5n 11u
+let vsup = v(vdd)
+let celsius = 0 * vsup + $celsius
+wrdata drift_room.txt vsup celsius en clk
+
+set celsius = 105
+option temp=$celsius
+reset
+tran 5n 11u
+let vsup = v(vdd)
+let celsius = 0 * vsup + $celsius
+wrdata drift_hot.txt vsup celsius en clk
+.endc
+.end
