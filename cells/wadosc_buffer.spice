@@ -11,7 +11,7 @@ xmzd rail_d en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28
 * replica stage
 xrr1 rail_a rep_mid vss rhigh w=0.5u l=85u b=0
 xrr2 rep_mid rep vss rhigh w=0.5u l=85u b=0
-xmr rep rep vss vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; as the ring stage, so rep sits at the ring level
+xmr rep rep vss vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; a stage load on the buffer rail sets the tail current
 
 * copy of the replica current
 xmc copy rep vss vss sg13_lv_nmos w=0.5u l=32u ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; eight times longer, about 1/8 of the stage current
@@ -23,9 +23,9 @@ xmb bias bias vss vss sg13_lv_nmos w=2u l=32u ad=0.68p as=0.68p pd=4.68u ps=4.68
 xmt tail bias vss vss sg13_lv_nmos w=2u l=32u ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; low density, knee 0.14 V at tt and 0.12 V at ss_cold
 
 * pair, mirror and dummy
-xm1 load q1 tail vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; short, so q1 and q2 see little gate load
-xm2 pair_out q2 tail vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm3 tail q3 tail vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm1 load q1 tail vss sg13_lv_nmos w=3u l=0.5u ad=1.02p as=1.02p pd=6.68u ps=6.68u   ; wide and short, a low vgs over a light gate load
+xm2 pair_out q2 tail vss sg13_lv_nmos w=3u l=0.5u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm3 tail q3 tail vss sg13_lv_nmos w=3u l=0.5u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xml1 load load rail_a vdd sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xml2 pair_out load rail_a vdd sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
