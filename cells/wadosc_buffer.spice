@@ -7,6 +7,10 @@ xmha rail_a en_b vdd vdd sg13_lv_pmos w=3u l=0.5u ad=1.02p as=1.02p pd=6.68u ps=
 xmhd rail_d en_b vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; logic, current at edges only
 xmza rail_a en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmzd rail_d en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmho rail_o en_b vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; the size of the logic header that fed the driver, so clk edges stay as they were
+xmzo rail_o en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* the output driver has a rail of its own, because rail_d sags while the divider's
+* other latch switches in mid high phase, and clk followed it down by up to 0.15 V
 
 * replica stage
 xrr1 rail_a rep_mid vss rhigh w=0.5u l=85u b=0
@@ -94,7 +98,7 @@ xmd32 state_b n4 rail_d vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1
 
 * output driver and clamp
 xmon clk state_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmop clk state_b rail_d vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; drives the 20 fF load
+xmop clk state_b rail_o vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; drives the 20 fF load
 xmcl clk en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * wiring
@@ -118,5 +122,6 @@ xw17 n5 vss cparasitic c=1f
 xw18 state vss cparasitic c=1f
 xw19 state_b vss cparasitic c=2f
 xw20 en_d_n vss cparasitic c=1f
+xw21 rail_o vss cparasitic c=1f
 
 .ends

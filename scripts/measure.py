@@ -16,6 +16,7 @@ SAME_SUPPLY = 1e-3
 RAMP_SHARE = 0.9
 KICK_WINDOW = 1e-6
 RING_SWING = 0.1
+DIP_GUARD = 5e-9
 
 
 class MeasureError(Exception):
@@ -211,6 +212,23 @@ def first_edge(t, clk, q1, q2, vdd, after):
     raise SignalError(f"clk makes no full-swing rise after q1 and q2 cross at {us(taps[0])}")
 
 
+def high_dip(t, clk, vsup, vdd, start, stop):
+    # the edges themselves are left out, so only the level that clk holds counts
+    times, rising = crossings(t, clk, vdd / 2)
+    dips = []
+    for k in np.flatnonzero(rising & (times >= start) & (times < stop)):
+        if k + 1 == times.size:
+            raise SignalError(f"clk rises at {us(times[k])} and never falls")
+        rise, fall = times[k], times[k + 1]
+        if fall - rise <= 2 * DIP_GUARD:
+            raise SignalError(f"clk is high for only {(fall - rise) * 1e9:.4g} ns from {us(rise)}, too short to judge its level")
+        _, drop = window(t, vsup - clk, rise + DIP_GUARD, fall - DIP_GUARD)
+        dips.append(drop.max())
+    if not dips:
+        raise SignalError(f"clk has no high phase from {us(start)} to {us(stop)}")
+    return max(dips)
+
+
 def knee_voltage(vd, drain_current, vdd):
     half = vdd / 2
     if vd[-1] < half:
@@ -231,7 +249,7 @@ def measure_osc(path):
     table = read_table(path)
     t = table.axis()
     vdd = table.supply()
-    en, clk, q1, q2, idd = (table.column(name) for name in ("en", "clk", "q1", "q2", "idd"))
+    vsup, en, clk, q1, q2, idd = (table.column(name) for name in ("vsup", "en", "clk", "q1", "q2", "idd"))
 
     with blame(path):
         enable = enable_time(t, en, vdd)
@@ -242,6 +260,7 @@ def measure_osc(path):
             raise SignalError(
                 f"idd averages {current * 1e6:.4g} uA while running, but the supply must deliver current")
         _, swing = window(t, q1, start, stop)
+        dip = high_dip(t, clk, vsup, vdd, start, stop)
 
     return {
         "freq_mhz": frequency / 1e6,
@@ -249,6 +268,7 @@ def measure_osc(path):
         "first_edge_us": (edge - enable) * 1e6,
         "idd_run_ua": current * 1e6,
         "amplitude_mv": (swing.max() - swing.min()) * 1e3,
+        "clk_dip_mv": dip * 1e3,
     }
 
 
@@ -552,7 +572,7 @@ def report(figures):
 def parse(argv):
     parser = argparse.ArgumentParser(prog="measure.py", description="Figures from the wadosc bench data.")
     commands = parser.add_subparsers(dest="command", required=True)
-    osc = commands.add_parser("osc", help="frequency, duty, first edge, running current, tap amplitude")
+    osc = commands.add_parser("osc", help="frequency, duty, first edge, running current, tap amplitude, clk high-level dip")
     osc.add_argument("file")
     push = commands.add_parser("push", help="frequency pushing from three runs at different supplies")
     push.add_argument("files", nargs="+")

@@ -80,13 +80,15 @@ ENABLE = EN_RISE + 5e-9
 TAP_START = 1.2e-6
 
 
-def osc_file(path, startup=(), duty=0.3, cycles=9, sign=1.0, drop=None, en_high=VDD):
+def osc_file(path, startup=(), duty=0.3, cycles=9, sign=1.0, drop=None, en_high=VDD, dips=()):
     clk = list(startup) + train(TRAIN, PERIOD, [duty * PERIOD] * cycles)
     en = [(EN_RISE, 0.0), (EN_RISE + 10e-9, en_high)]
-    t = grid(TRAIN + cycles * PERIOD, clk, en)
+    notches = [point for time, depth in dips for point in ((time - 0.5e-9, 0.0), (time, depth), (time + 0.5e-9, 0.0))]
+    t = grid(TRAIN + cycles * PERIOD, clk, en, notches)
     q1, q2 = taps(t, [(TAP_START, np.inf)])
     idd = 5e-6 + 2e-6 * np.sin(2 * np.pi * t / PERIOD) + 1e-3 * ((t > 1.0e-6) & (t < 1.1e-6))
-    columns = dict(time=t, vsup=VDD, en=sample(t, en), clk=sample(t, clk), q1=q1, q2=q2, idd=sign * idd)
+    clk = sample(t, clk) - (sample(t, notches) if notches else 0)
+    columns = dict(time=t, vsup=VDD, en=sample(t, en), clk=clk, q1=q1, q2=q2, idd=sign * idd)
     columns.pop(drop, None)
     return write(path, **columns)
 
@@ -101,6 +103,7 @@ def test_osc_known_answers(tmp_path, capsys):
     assert result["first_edge_us"] == pytest.approx((TRAIN - ENABLE) / US, abs=1e-4)
     assert result["idd_run_ua"] == pytest.approx(5.0, rel=1e-4)
     assert result["amplitude_mv"] == pytest.approx(200.0, abs=0.05)
+    assert result["clk_dip_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("startup, edge", [
@@ -120,6 +123,25 @@ def test_osc_duty_not_swapped(tmp_path, capsys):
     code, out, _ = run(capsys, "osc", osc_file(tmp_path / "osc.txt", duty=0.7))
     assert code == 0
     assert figures(out)["duty_pct"] == pytest.approx(70.0, abs=0.01)
+
+
+def rise(cycle):
+    return TRAIN + cycle * PERIOD
+
+
+# the frequency is measured on cycles 3 to 7 of the nine, and the high phase lasts 0.3 periods
+OUTSIDE = [(rise(2) + 0.15e-6, 0.09), (rise(8) + 0.15e-6, 0.09), (rise(4) + 2e-9, 0.09),
+           (rise(5) + 0.3 * PERIOD - 4e-9, 0.09), (rise(6) + 0.5 * PERIOD, 0.09)]
+
+
+@pytest.mark.parametrize("depths", [(0.04, 0.025), (0.025, 0.04)], ids=["deepest first", "deepest last"])
+def test_osc_clk_dip(tmp_path, capsys, depths):
+    # dips before the measured cycles, after the last of them, within 5 ns of an edge
+    # and in a low phase are left out
+    dips = [(rise(4) + 0.15e-6, depths[0]), (rise(6) + 0.1e-6, depths[1])] + OUTSIDE
+    code, out, err = run(capsys, "osc", osc_file(tmp_path / "osc.txt", dips=dips))
+    assert code == 0, err
+    assert figures(out)["clk_dip_mv"] == pytest.approx(40.0, abs=0.01)
 
 
 # push
@@ -382,6 +404,10 @@ def returned_current(tmp_path):
     return ["osc", osc_file(tmp_path / "osc.txt", sign=-1.0)]
 
 
+def short_high(tmp_path):
+    return ["osc", osc_file(tmp_path / "osc.txt", duty=0.008)]
+
+
 def knee_never_falls(tmp_path):
     flat = write(tmp_path / "knee.txt", vd=np.linspace(0, 1.08, 109), id=np.full(109, 1e-6))
     return ["tail", tail_file(tmp_path / "tail.txt"), flat]
@@ -452,6 +478,8 @@ def equal_supplies(tmp_path):
     (few_edges, "osc.txt: clk has 3 rising edges after enable, 6 are needed"),
     (no_enable, "osc.txt: en never rises through vdd/2"),
     (returned_current, "osc.txt: idd averages -5 uA while running"),
+    (lambda tmp_path: ["osc", osc_file(tmp_path / "osc.txt", drop="vsup")], "osc.txt: no column 'vsup'"),
+    (short_high, "osc.txt: clk is high for only 8.022 ns from 5.508 us, too short to judge its level"),
     (knee_never_falls, "knee.txt: id never falls below 0.9"),
     (knee_negative, "knee.txt: id at vdd/2 is -1.054e-06 A"),
     (tail_few_crossings, "tail.txt: q1 and q2 cross 4 times, 6 are needed"),
@@ -473,7 +501,7 @@ def equal_supplies(tmp_path):
      "ring.txt: p1 has 4 rising crossings in the second half of the run, 6 are needed"),
     (lambda tmp_path: ["ring", write(tmp_path / "ring.txt", time=[0, 1e-6], p2=[0, 1])], "ring.txt: no column 'p1'"),
 ], ids=["missing", "empty", "header only", "garbled", "truncated", "no column", "few edges", "no enable",
-        "returned current", "knee never falls", "knee sign", "few tap crossings", "en_b drops", "disable missed",
+        "returned current", "no supply", "short high", "knee never falls", "knee sign", "few tap crossings", "en_b drops", "disable missed",
         "blip missed", "blip off the fall", "blip without kick", "blip too long", "powerup no ramp", "powerup no full swing",
         "powerup few edges", "powerup missing", "powerup garbled", "equal supplies", "ring stopped",
         "ring few crossings", "ring no column"])
