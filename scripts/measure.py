@@ -369,9 +369,7 @@ def read_plan(directory):
 
     if not cases:
         raise MeasureError(f"{path}: empty")
-    if "short" not in cases:
-        raise MeasureError(f"{path}: no case named 'short'")
-    if cases["short"].enable is None:
+    if "short" in cases and cases["short"].enable is None:
         raise MeasureError(f"{path}: case 'short' must enable again, not run to the end")
     return list(cases.values())
 
@@ -434,6 +432,7 @@ def measure_toggle(directory):
     blip_highs = []
     blip_restarts = []
     pulses = []
+    short_restart = None
     for case in read_plan(directory):
         path = Path(directory) / f"toggle_{case.name}.txt"
         table = read_table(path)
@@ -478,8 +477,9 @@ def measure_toggle(directory):
         "period_ns": period * 1e9,
         "shortest_high_ns": shortest * 1e9,
         "shortest_high_pct": shortest / period * 100,
-        "first_edge_us": short_restart * 1e6,
     }
+    if short_restart is not None:
+        figures["first_edge_us"] = short_restart * 1e6
     if blip_highs:
         # a blip that en_b never follows leaves the kick alone, so only one that makes
         # an en_b pulse tests the kick reset, and at least one case must

@@ -259,10 +259,13 @@ def blip_file(path, blip, pulse_happens=True, kick=True):
     return write(path, **columns)
 
 
-def toggle_dir(directory, late_widths=(0.5e-6, 0.5e-6, 0.02e-6), en_b_drop=None, acts=True, blips=(), **blip_options):
-    plan = f"short {DISABLE:.6e} {REENABLE:.6e}\nlate {1.5e-6 + 2e-6 + late_widths[-1]:.6e} end\n"
-    toggle_file(directory / "toggle_short.txt", [0.5e-6] * 4, DISABLE, REENABLE, en_b_drop, acts)
+def toggle_dir(directory, late_widths=(0.5e-6, 0.5e-6, 0.02e-6), en_b_drop=None, acts=True, blips=(), short=True,
+               **blip_options):
+    plan = f"late {1.5e-6 + 2e-6 + late_widths[-1]:.6e} end\n"
     toggle_file(directory / "toggle_late.txt", list(late_widths), 1.5e-6 + 2e-6 + late_widths[-1])
+    if short:
+        plan = f"short {DISABLE:.6e} {REENABLE:.6e}\n" + plan
+        toggle_file(directory / "toggle_short.txt", [0.5e-6] * 4, DISABLE, REENABLE, en_b_drop, acts)
     for blip in blips:
         name = f"blip{round(blip.gap * 1e9)}"
         plan += f"{name} {DISABLE:.6e} {DISABLE + blip.gap:.6e}\n"
@@ -307,6 +310,22 @@ def test_toggle_blip_known_answers(tmp_path, capsys, blips):
     assert result["blip_first_edge_us"] == pytest.approx(0.8, abs=1e-4)
     assert result["blip_shortest_high_pct"] == pytest.approx(30.0, abs=0.001)
     assert result["shortest_high_pct"] == pytest.approx(15.0, abs=0.001)
+
+
+@pytest.mark.parametrize("late_widths", [(0.5e-6, 0.28e-6, 0.4e-6), (0.5e-6, 0.4e-6, 0.28e-6)],
+                         ids=["narrow first", "narrow last"])
+def test_toggle_without_short(tmp_path, capsys, late_widths):
+    # a bench of late and blip cases alone has no re-enable figure
+    code, out, err = run(capsys, "toggle", toggle_dir(tmp_path, late_widths, blips=BLIPS, short=False))
+    assert code == 0, err
+    result = figures(out)
+    assert "first_edge_us" not in result
+    assert result["period_ns"] == pytest.approx(1000.0, abs=0.01)
+    assert result["shortest_high_ns"] == pytest.approx(280.0, abs=0.01)
+    assert result["shortest_high_pct"] == pytest.approx(28.0, abs=0.001)
+    assert result["blip_cases"] == 2
+    assert result["blip_first_edge_us"] == pytest.approx(0.8, abs=1e-4)
+    assert result["blip_shortest_high_pct"] == pytest.approx(30.0, abs=0.001)
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["filtered first", "filtered last"])
@@ -451,6 +470,19 @@ def blip_too_long(tmp_path):
     return ["toggle", directory]
 
 
+def plan_garbled(tmp_path):
+    directory = toggle_dir(tmp_path)
+    plan = directory / "toggle_plan.txt"
+    plan.write_text(plan.read_text().replace("late 3.52", "late 3.5O2"))
+    return ["toggle", directory]
+
+
+def plan_missing(tmp_path):
+    directory = toggle_dir(tmp_path)
+    (directory / "toggle_plan.txt").unlink()
+    return ["toggle", directory]
+
+
 def powerup_no_ramp(tmp_path):
     return ["powerup", powerup_file(tmp_path / "powerup.txt", [0.5e-6] * 7, vsup_start=VDD)]
 
@@ -489,6 +521,9 @@ def equal_supplies(tmp_path):
     (blip_off_the_fall, "toggle_blip2.txt: en is not below vdd/2 at the clk fall at 4.97 us, so the blip missed it"),
     (blip_without_kick, "toggle_blip2.txt: no column 'kick'"),
     (blip_too_long, "a blip needs T_ENABLE after T_DISABLE and less than 50 ns after it"),
+    (plan_garbled, "toggle_plan.txt line 2: not a number: '3.5O20000e-06'"),
+    (plan_missing, "toggle_plan.txt: no such file"),
+    (lambda tmp_path: ["toggle", tmp_path / "none"], "none: no such directory"),
     (powerup_no_ramp, "powerup.txt: vsup starts at 1.2 V, already at 90% of its final 1.2 V"),
     (powerup_no_full_swing, "powerup.txt: clk makes no full-swing rise after q1 and q2 cross"),
     (powerup_few_edges, "powerup.txt: clk has 3 rising edges from its first full-swing edge on, 6 are needed"),
@@ -502,7 +537,8 @@ def equal_supplies(tmp_path):
     (lambda tmp_path: ["ring", write(tmp_path / "ring.txt", time=[0, 1e-6], p2=[0, 1])], "ring.txt: no column 'p1'"),
 ], ids=["missing", "empty", "header only", "garbled", "truncated", "no column", "few edges", "no enable",
         "returned current", "no supply", "short high", "knee never falls", "knee sign", "few tap crossings", "en_b drops", "disable missed",
-        "blip missed", "blip off the fall", "blip without kick", "blip too long", "powerup no ramp", "powerup no full swing",
+        "blip missed", "blip off the fall", "blip without kick", "blip too long", "plan garbled",
+        "plan missing", "no directory", "powerup no ramp", "powerup no full swing",
         "powerup few edges", "powerup missing", "powerup garbled", "equal supplies", "ring stopped",
         "ring few crossings", "ring no column"])
 def test_failures(tmp_path, capsys, argv, message):

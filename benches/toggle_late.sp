@@ -1,0 +1,85 @@
+wadosc enable falling late in a clk high phase or just before a clk rise
+
+.include ../cells/wadosc.spice
+
+* en edges are placed from clk edges of an undisturbed run in the same deck; every
+* case reruns from t = 0, so its clk edges match that run up to its own en edge
+.param vdd=1.2 tfall=1 trise=2
+.csparam vhalf={vdd/2}
+
+* start-up allowances: the undisturbed run goes on for settle clk periods after its
+* first rise, and a run that has not seen the clk edges it waits for gives up after limit
+.csparam settle=1 limit=20u
+
+* time that en_b is watched after the disable
+.csparam hold=0.5u
+
+vdd vdd 0 {vdd}
+ven enp 0 pwl(0 0 0.2u 0 0.21u {vdd} {tfall} {vdd} {tfall+10n} 0 {trise} 0 {trise+10n} {vdd})
+ren enp en 1k
+cload clk 0 20f
+xdut vdd 0 en clk wadosc
+
+.include disabled_start.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vdd en clk xdut.en_b xdut.q1 xdut.q2
+
+* undisturbed run, paused at each clk edge up to the fall after the last settling rise
+* a run that has reached its stop time must not be resumed, because resume would
+* start it again from t = 0
+stop when v(clk) > $&vhalf
+tran 5n $&limit
+let edges = 2*settle + 1
+while edges > 0
+  if time[length(time)-1] < limit
+    delete all
+    stop when v(clk) < $&vhalf
+    resume
+  end
+  let edges = edges - 1
+  if edges > 0
+    if time[length(time)-1] < limit
+      delete all
+      stop when v(clk) > $&vhalf
+      resume
+    end
+    let edges = edges - 1
+  end
+end
+delete all
+let rises = settle + 1
+meas tran edge_rise when v(clk)=$&vhalf rise=$&rises
+meas tran edge_fall when v(clk)=$&vhalf fall=$&rises
+set disable = "$&edge_fall"
+let t = edge_fall + hold
+set until = "$&t"
+
+* en falls 20 ns after the clk rise (late) or 0, 5 and 10 ns before it, and stays low
+* en midpoints sit 5 ns after the start of each 10 ns source edge
+set late = "$&edge_rise"
+echo -n > toggle_plan.txt
+foreach lead -20 0 5 10
+  let t = $late - ($lead + 5)*1e-9
+  set fall = "$&t"
+  set name = before$lead
+  if $lead eq -20
+    set name = late
+  end
+  alterparam tfall = $fall
+  alterparam trise = 1
+  reset
+  tran 5n $until
+
+  let vsup = v(vdd)
+  let en_b = v(xdut.en_b)
+  let q1 = v(xdut.q1)
+  let q2 = v(xdut.q2)
+  wrdata toggle_{$name}.txt vsup en en_b clk q1 q2
+  echo "$name $disable end" >> toggle_plan.txt
+end
+.endc
+.end
