@@ -2,13 +2,14 @@ wadosc enable low across a clk fall and back 2 or 5 ns after it
 
 .include ../cells/wadosc.spice
 
-* en edges are placed from clk edges of an undisturbed run in the same deck; every
+* en edges are placed from clk edges of an undisturbed run in the same deck, and every
 * case reruns from t = 0, so its clk edges match that run up to its own en edge
 .param vdd=1.2 tfall=1 trise=2
 .csparam vhalf={vdd/2}
 
-* start-up allowances: the undisturbed run goes on for settle clk periods after its
-* first rise, and a run that has not seen the clk edges it waits for gives up after limit
+* start-up allowances
+* the undisturbed run goes on for settle clk periods after its first rise, and a run
+* that has not seen the clk edges it waits for gives up after limit
 .csparam settle=1 limit=20u
 
 vdd vdd 0 {vdd}
