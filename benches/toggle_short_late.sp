@@ -1,8 +1,8 @@
-wadosc enable low for 0.3 us across a clk fall
+wadosc enable low for 0.3 us across a clk fall, or falling late in a clk high phase
 
 .include ../cells/wadosc.spice
 
-* en edges are placed from clk edges of an undisturbed run in the same deck, and the
+* en edges are placed from clk edges of an undisturbed run in the same deck, and every
 * case reruns from t = 0, so its clk edges match that run up to its own en edge
 .param vdd=1.2 tfall=1 trise=2
 .csparam vhalf={vdd/2}
@@ -11,6 +11,9 @@ wadosc enable low for 0.3 us across a clk fall
 * the undisturbed run goes on for settle clk periods after its first rise, and a run
 * that has not seen the clk edges it waits for gives up after limit
 .csparam settle=1 limit=20u
+
+* time that en_b is watched after the disable of the late case
+.csparam hold=0.5u
 
 vdd vdd 0 {vdd}
 ven enp 0 pwl(0 0 0.2u 0 0.21u {vdd} {tfall} {vdd} {tfall+10n} 0 {trise} 0 {trise+10n} {vdd})
@@ -50,8 +53,13 @@ while edges > 0
 end
 delete all
 let rises = settle + 1
+meas tran edge_rise when v(clk)=$&vhalf rise=$&rises
 meas tran edge_fall when v(clk)=$&vhalf fall=$&rises
 set disable = "$&edge_fall"
+let t = edge_rise + 15e-9
+set late_fall = "$&t"
+let t = edge_fall + hold
+set late_until = "$&t"
 
 * en midpoints sit 5 ns after the start of each 10 ns source edge, so en falls
 * 20 ns before the clk fall and rises 0.3 us later
@@ -88,5 +96,18 @@ let q1 = v(xdut.q1)
 let q2 = v(xdut.q2)
 wrdata toggle_short.txt vsup en en_b clk q1 q2
 echo "short $disable $enable" > toggle_plan.txt
+
+* en falling 20 ns after the clk rise, and staying low
+alterparam tfall = $late_fall
+alterparam trise = 1
+reset
+tran 5n $late_until
+
+let vsup = v(vdd)
+let en_b = v(xdut.en_b)
+let q1 = v(xdut.q1)
+let q2 = v(xdut.q2)
+wrdata toggle_late.txt vsup en en_b clk q1 q2
+echo "late $disable end" >> toggle_plan.txt
 .endc
 .end

@@ -1,4 +1,4 @@
-wadosc enable falling late in a clk high phase or just before a clk rise
+wadosc enable falling just before a clk rise
 
 .include ../cells/wadosc.spice
 
@@ -59,17 +59,14 @@ set disable = "$&edge_fall"
 let t = edge_fall + hold
 set until = "$&t"
 
-* en falls 20 ns after the clk rise (late) or 0, 5 and 10 ns before it, and stays low
+* en falls 0, 5 and 10 ns before the clk rise and stays low
 * en midpoints sit 5 ns after the start of each 10 ns source edge
-set late = "$&edge_rise"
+set rise = "$&edge_rise"
 echo -n > toggle_plan.txt
-foreach lead -20 0 5 10
-  let t = $late - ($lead + 5)*1e-9
+foreach lead 0 5 10
+  let t = $rise - ($lead + 5)*1e-9
   set fall = "$&t"
   set name = before$lead
-  if $lead eq -20
-    set name = late
-  end
   alterparam tfall = $fall
   alterparam trise = 1
   reset

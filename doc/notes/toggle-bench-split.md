@@ -17,17 +17,17 @@ Pauses alone are sound. An undisturbed run paused at four clk edges gave the sam
 
 en rises at 0.2 us. The undisturbed run pauses at each clk edge and ends at the clk fall that comes `settle` periods after the first rise, and every case reruns from t = 0 with its en edges placed from that fall or the rise before it. The short and blip cases pause at the re-enable and end at the fall of the first clk pulse after it, and the late and before cases end `hold` after the disable. `settle` (1), `limit` (20 us, after which a run that has not seen its clk edges gives up) and `hold` (0.5 us) are parameters at the top of each deck. Apart from the cases themselves (the 0.3 us disable, the 20 ns lead and the gaps) and the en rise at 0.2 us, no time is fixed.
 
-The tap swing at tt is steady from the first clk period, but that period differs from the steady one, by -0.13% at tt, +0.25% at ss_cold and +0.9% at ff_hot against the frequency of `osc`. `period_ns` comes from it, so the shares of the period are off by as much. A `settle` of 2 would add one period to every run, which would take `toggle_late` to about 50 s at tt by estimate.
+The tap swing at tt is steady from the first clk period, but that period differs from the steady one, by -0.13% at tt, +0.25% at ss_cold and +0.9% at ff_hot against the frequency of `osc`. `period_ns` comes from it, so the shares of the period are off by as much. A `settle` of 2 would add one period, about 3 s of CPU at tt, to every run.
 
 The blip cases are paired so that each bench holds a gap that en_b follows at every corner. en_b followed three of the four blips at tt and ff_hot and two at ss_cold, at least one in each bench.
 
 | Bench | Cases | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| toggle_short | short | 24 s | 27 s | 15 s |
-| toggle_late | late, before0, before5, before10 | 36 s | 40 s | 30 s |
-| toggle_blip_2_5 | blip2, blip5 | 32 s | 26 s | 22 s |
-| toggle_blip_3_4 | blip3, blip4 | 34 s | 26 s | 23 s |
+| toggle_short_late | short, late | 24 s | 26 s | 22 s |
+| toggle_before | before0, before5, before10 | 29 s | 29 s | 25 s |
+| toggle_blip_2_5 | blip2, blip5 | 30 s | 26 s | 23 s |
+| toggle_blip_3_4 | blip3, blip4 | 25 s | 26 s | 25 s |
 
-The times are user CPU of `time signoff sim signoff/wadosc.toml BENCH --corner CORNER` on this machine while other simulations shared it, and include the extraction of the core and the measurement, a few seconds.
+The times are user CPU of `time signoff sim signoff/wadosc.toml BENCH --corner CORNER --samples 0` on this machine while other simulations shared it, and include the extraction of the core and the measurement, a few seconds. They move by a third from run to run with the load. A first split with short alone and late beside the three before cases gave 36 s and then 49 s at tt for the latter, with the same figures, so short and late now share a bench.
 
-A start-up of 5 us, as expected with a regulated ring rail, would add about 4 us to every run, since each case repeats the start-up from t = 0 and the short and blip cases repeat it once more after the re-enable. `toggle_late` would then need about 20 us more, roughly 60 s at tt by estimate, and would have to be split again.
+A start-up of 5 us, as expected with a regulated ring rail, would add about 4 us to every run, and as much again to the short and blip runs, which start up a second time after the re-enable. `toggle_before` would then need about 17 us more, roughly 50 s at tt by estimate, and the benches would have to be split again.
