@@ -16,6 +16,7 @@ SAME_SUPPLY = 1e-3
 RAMP_SHARE = 0.9
 KICK_WINDOW = 1e-6
 RING_SWING = 0.1
+DIP_GUARD = 5e-9
 
 
 class MeasureError(Exception):
@@ -211,6 +212,23 @@ def first_edge(t, clk, q1, q2, vdd, after):
     raise SignalError(f"clk makes no full-swing rise after q1 and q2 cross at {us(taps[0])}")
 
 
+def high_dip(t, clk, vsup, vdd, start, stop):
+    # the edges themselves are left out, so only the level that clk holds counts
+    times, rising = crossings(t, clk, vdd / 2)
+    dips = []
+    for k in np.flatnonzero(rising & (times >= start) & (times < stop)):
+        if k + 1 == times.size:
+            raise SignalError(f"clk rises at {us(times[k])} and never falls")
+        rise, fall = times[k], times[k + 1]
+        if fall - rise <= 2 * DIP_GUARD:
+            raise SignalError(f"clk is high for only {(fall - rise) * 1e9:.4g} ns from {us(rise)}, too short to judge its level")
+        _, drop = window(t, vsup - clk, rise + DIP_GUARD, fall - DIP_GUARD)
+        dips.append(drop.max())
+    if not dips:
+        raise SignalError(f"clk has no high phase from {us(start)} to {us(stop)}")
+    return max(dips)
+
+
 def knee_voltage(vd, drain_current, vdd):
     half = vdd / 2
     if vd[-1] < half:
@@ -231,7 +249,7 @@ def measure_osc(path):
     table = read_table(path)
     t = table.axis()
     vdd = table.supply()
-    en, clk, q1, q2, idd = (table.column(name) for name in ("en", "clk", "q1", "q2", "idd"))
+    vsup, en, clk, q1, q2, idd = (table.column(name) for name in ("vsup", "en", "clk", "q1", "q2", "idd"))
 
     with blame(path):
         enable = enable_time(t, en, vdd)
@@ -242,6 +260,7 @@ def measure_osc(path):
             raise SignalError(
                 f"idd averages {current * 1e6:.4g} uA while running, but the supply must deliver current")
         _, swing = window(t, q1, start, stop)
+        dip = high_dip(t, clk, vsup, vdd, start, stop)
 
     return {
         "freq_mhz": frequency / 1e6,
@@ -249,6 +268,7 @@ def measure_osc(path):
         "first_edge_us": (edge - enable) * 1e6,
         "idd_run_ua": current * 1e6,
         "amplitude_mv": (swing.max() - swing.min()) * 1e3,
+        "clk_dip_mv": dip * 1e3,
     }
 
 
@@ -387,9 +407,7 @@ def read_plan(directory):
 
     if not cases:
         raise MeasureError(f"{path}: empty")
-    if "short" not in cases:
-        raise MeasureError(f"{path}: no case named 'short'")
-    if cases["short"].enable is None:
+    if "short" in cases and cases["short"].enable is None:
         raise MeasureError(f"{path}: case 'short' must enable again, not run to the end")
     return list(cases.values())
 
@@ -452,6 +470,7 @@ def measure_toggle(directory):
     blip_highs = []
     blip_restarts = []
     pulses = []
+    short_restart = None
     for case in read_plan(directory):
         path = Path(directory) / f"toggle_{case.name}.txt"
         table = read_table(path)
@@ -496,8 +515,9 @@ def measure_toggle(directory):
         "period_ns": period * 1e9,
         "shortest_high_ns": shortest * 1e9,
         "shortest_high_pct": shortest / period * 100,
-        "first_edge_us": short_restart * 1e6,
     }
+    if short_restart is not None:
+        figures["first_edge_us"] = short_restart * 1e6
     if blip_highs:
         # a blip that en_b never follows leaves the kick alone, so only one that makes
         # an en_b pulse tests the kick reset, and at least one case must
@@ -590,7 +610,7 @@ def report(figures):
 def parse(argv):
     parser = argparse.ArgumentParser(prog="measure.py", description="Figures from the wadosc bench data.")
     commands = parser.add_subparsers(dest="command", required=True)
-    osc = commands.add_parser("osc", help="frequency, duty, first edge, running current, tap amplitude")
+    osc = commands.add_parser("osc", help="frequency, duty, first edge, running current, tap amplitude, clk high-level dip")
     osc.add_argument("file")
     push = commands.add_parser("push", help="frequency pushing from three runs at different supplies")
     push.add_argument("files", nargs="+")
