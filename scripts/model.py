@@ -27,6 +27,7 @@ KICK_WIDTH = 0.3e-6
 FIT_ROUNDS = 8
 WINDOW_MARGIN = 0.1
 C_LEVELS = 7
+RAIL_LOW = 0.4
 
 
 class BenchError(Exception):
@@ -69,8 +70,9 @@ def tap_wiring():
 
 
 def core_deck(title, header, netlist, sources, control):
-    # the buffer and the top level's wire loads sit on the mid-taps as in the macro,
-    # with en_d low so that the divide-by-two is held in reset and the DC point is unique
+    # the core runs from the transistor rail and the buffer and the top level's wire loads
+    # sit on the mid-taps as in the macro, with en_d low so that the divide-by-two is held
+    # in reset and the DC point is unique
     return f"""{title}
 
 .include {header}
@@ -80,7 +82,8 @@ vdd vdd 0 {{vdd}}
 ven en_b 0 0
 vend en_d 0 0
 {sources}
-xcore vdd 0 en_b kick p1 p2 p3 q1 q2 q3 wadosc_core
+xrail vdd 0 en_b vreg vreg good wadosc_rail
+xcore vreg 0 en_b kick p1 p2 p3 q1 q2 q3 wadosc_core
 xbuf vdd 0 en_b en_d kick q1 q2 q3 clk wadosc_buffer
 cload clk 0 20f
 {tap_wiring()}
@@ -95,11 +98,16 @@ set wr_vecnames
 
 
 def characterise(directory, header, netlist, vdd):
-    # stage 1 through the ports: p3 is its input and p1 its output, both forced
+    # stage 1 through the ports: p3 is its input and p1 its output, both forced. The rail
+    # sources current and cannot sink it, so both stop at the vreg of the balanced ring.
     sweep = core_deck(
         "wadosc stage 1 current over input and output", header, netlist,
         "vkick kick 0 0\nvin p3 0 0\nvout p1 0 0",
-        f"""dc vout 0 {vdd:.4f} {SWEEP_STEP} vin 0 {vdd:.4f} {SWEEP_STEP}
+        f"""op
+let rail = v(vreg)
+echo "vreg = $&rail"
+let top = {SWEEP_STEP} * floor(v(vreg) / {SWEEP_STEP})
+dc vout 0 $&top {SWEEP_STEP} vin 0 $&top {SWEEP_STEP}
 let vin = v(p3)
 let vout = v(p1)
 let isrc = -i(vout)
@@ -110,8 +118,14 @@ dc vout 0 {KICK_SPAN} 0.01
 let vout = v(p1)
 let isrc = -i(vout)
 wrdata kick.txt vout isrc""")
-    simulate(directory, "sweep", sweep, ["sweep.txt", "kick.txt"])
-    return read_sweep(Path(directory) / "sweep.txt")
+    log = simulate(directory, "sweep", sweep, ["sweep.txt", "kick.txt"])
+    found = re.findall(r"^vreg = (\S+)", log, re.M)
+    if len(found) != 1:
+        raise BenchError(f"sweep.log gives {len(found)} values of vreg, 1 is needed")
+    rail = float(found[0])
+    if not RAIL_LOW * vdd < rail < vdd:
+        raise BenchError(f"the rail gives vreg = {rail:.4g} V at vdd = {vdd:.4g} V, so it did not regulate")
+    return read_sweep(Path(directory) / "sweep.txt"), rail
 
 
 def kick_conductance(directory, table, vdd):
@@ -253,7 +267,7 @@ def main(argv=None):
         netlist = setting("SIGNOFF_NETLIST")
         vdd = float(setting("SIGNOFF_VDD"))
 
-        table = characterise(directory, header, netlist, vdd)
+        table, rail = characterise(directory, header, netlist, vdd)
         r, vr = fit_load(table)
         level = balance(table)
         gk = kick_conductance(directory, table, vdd)
@@ -281,6 +295,7 @@ def main(argv=None):
     figures = {
         "r_kohm": r / 1e3,
         "c_ff": c * 1e15,
+        "vreg_v": rail,
         "vr_v": vr,
         "ib_ua": stage["ib"] * 1e6,
         "vc_v": stage["vc"],

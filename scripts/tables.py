@@ -14,6 +14,7 @@ MODEL_CORNERS = ("tt", "ss_cold", "ff_hot")
 MODEL_FIGURES = {
     "r_kohm": "R (kOhm)",
     "c_ff": "C (fF)",
+    "vreg_v": "vreg of the transistor rail (V)",
     "vr_v": "Vr (V)",
     "ib_ua": "Ib (uA)",
     "vc_v": "Vc (V)",
