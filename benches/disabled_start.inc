@@ -8,3 +8,7 @@
 .nodeset v(xdut.xenable.go)=0 v(xdut.xenable.go_n)={vdd} v(xdut.xenable.timer)=0
 .nodeset v(xdut.xenable.expired_n)={vdd} v(xdut.xenable.expired)=0
 .nodeset v(xdut.xenable.delay1)=0 v(xdut.xenable.delay2)={vdd}
+.nodeset v(xdut.vreg)=0 v(xdut.good)=0
+.nodeset v(xdut.xrail.on)=0 v(xdut.xrail.lag)={vdd} v(xdut.xrail.run)=0 v(xdut.xrail.off)={vdd}
+.nodeset v(xdut.xrail.supply)=0 v(xdut.xrail.nbias)=0 v(xdut.xrail.pbias)=0 v(xdut.xrail.start)=0
+.nodeset v(xdut.xrail.gate)={vdd} v(xdut.xrail.mirror)={vdd} v(xdut.xrail.level)=0 v(xdut.xrail.level_b)=0

@@ -10,9 +10,10 @@ ven enp 0 pwl(0 0 1u 0 1.01u {vdd} 3u {vdd} 3.01u 0)
 ren enp en 1k
 vclk clkp 0 {vdd}
 rclk clkp clk 1k
-xenable vdd 0 en clk en_b en_d wadosc_enable
+xenable vdd 0 en clk good en_b en_d wadosc_enable
 xkick 0 en_b en_d kick wadosc_kick
-xcore vdd 0 en_b kick p1 p2 p3 q1 q2 q3 wadosc_core
+xrail vdd 0 en_b vreg vreg good wadosc_rail
+xcore vreg 0 en_b kick p1 p2 p3 q1 q2 q3 wadosc_core
 xbuf vdd 0 en_b en_d kick q1 q2 q3 clkout wadosc_buffer
 cload clkout 0 20f
 
@@ -24,6 +25,10 @@ cload clkout 0 20f
 .nodeset v(xenable.go)=0 v(xenable.go_n)={vdd} v(xenable.timer)=0
 .nodeset v(xenable.expired_n)={vdd} v(xenable.expired)=0
 .nodeset v(xenable.delay1)=0 v(xenable.delay2)={vdd}
+.nodeset v(vreg)=0 v(good)=0
+.nodeset v(xrail.on)=0 v(xrail.lag)={vdd} v(xrail.run)=0 v(xrail.off)={vdd}
+.nodeset v(xrail.supply)=0 v(xrail.nbias)=0 v(xrail.pbias)=0 v(xrail.start)=0
+.nodeset v(xrail.gate)={vdd} v(xrail.mirror)={vdd} v(xrail.level)=0 v(xrail.level_b)=0
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-.subckt wadosc_enable vdd vss en clk en_b en_d
+.subckt wadosc_enable vdd vss en clk good en_b en_d
 
 * logic devices are nmos 0.3u/0.13u and pmos 0.3u/0.3u, the sizes of least leakage
 * at ff_hot (about 1 nA and 0.5 nA off), because this block never loses its supply
@@ -65,11 +65,14 @@ xm40 run run_n vdd vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u p
 xm41 en_b run vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xm42 en_b run vdd vdd sg13_lv_pmos w=1.2u l=0.3u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 
-* en_d rises a few ns after en_b falls, and falls at once when en_b rises
+* en_d rises a few ns after en_b falls once good is high, and falls at once when
+* en_b rises or good falls
 xm43 delay1 en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xm44 delay1 en_b vdd vdd sg13_lv_pmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm45 delay2 delay1 vss vss sg13_lv_nmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm45 delay2 delay1 n9 vss sg13_lv_nmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm49 n9 good vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xm46 delay2 delay1 vdd vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm50 delay2 good vdd vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xm47 en_d delay2 vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xm48 en_d delay2 vdd vdd sg13_lv_pmos w=1.2u l=0.3u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 * the kick reset on en_b must let go before en_d rises and hold before en_d falls,

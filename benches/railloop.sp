@@ -1,0 +1,52 @@
+wadosc ring rail loop gain with the ring at its dc point
+
+.include ../cells/wadosc.spice
+
+* the ring rests at its symmetric point with the kick off and the divider held, as
+* in the loopgain bench. lbreak closes the loop for dc and opens it for ac, and the
+* test signal reaches fb through cbreak, so -v(vreg)/v(fb) is the loop gain.
+.param vdd=1.2
+vdd vdd 0 {vdd}
+vsupply vdd rail_vdd 0
+vload vreg core_vdd 0
+ven en_b 0 0
+vkick kick 0 0
+xrail rail_vdd 0 en_b fb vreg good wadosc_rail
+lbreak vreg fb 1t
+vtest drive 0 dc 0 ac 1
+cbreak drive fb 1
+xcore core_vdd 0 en_b kick p1 p2 p3 q1 q2 q3 wadosc_core
+xbuf vdd 0 en_b 0 kick q1 q2 q3 clk wadosc_buffer
+cload clk 0 20f
+
+* wire loads of the top level
+xw1 vreg 0 cparasitic c=5f
+xw2 q1 0 cparasitic c=3f
+xw3 q2 0 cparasitic c=3f
+xw4 q3 0 cparasitic c=3f
+
+* the reference has a second operating point with no current, so the running one
+* is given as the start
+.nodeset v(xrail.nbias)=0.2 v(xrail.cascode)=0.45 v(xrail.pbias)={vdd-0.4} v(xrail.supply)={vdd}
+.nodeset v(xrail.ref)=0.8 v(vreg)=0.8 v(fb)=0.8 v(xrail.run)={vdd} v(xrail.off)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let vreg_v = v(vreg)
+let rail_own_ua = (i(vsupply) - i(vload))*1e6
+print vreg_v rail_own_ua
+
+dc vdd 1.08 1.32 0.01
+let vreg_line_mv = (vecmax(v(vreg)) - vecmin(v(vreg)))*1e3
+print vreg_line_mv
+
+ac dec 20 10 100g
+let gain = -v(vreg)/v(fb)
+let gain_re = real(gain)
+let gain_im = imag(gain)
+wrdata railloop.txt gain_re gain_im
+.endc
+.end

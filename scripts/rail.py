@@ -1,0 +1,162 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from measure import (RAMP_SHARE, MeasureError, SignalError, average, blame, crossings,  # noqa: E402
+                     enable_time, read_table, report, us, window)
+
+SETTLED_SHARE = 0.9
+FINAL_WINDOW = 0.5e-6
+
+
+# loop gain
+
+def phase_levels(phase):
+    # -180 degrees and every further turn that the unwrapped phase reaches
+    turns = int(np.floor((180 - phase.min()) / 360))
+    return [-180 - 360 * k for k in range(turns)]
+
+
+def loop_margins(frequency, gain):
+    magnitude = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if not (gain[0].real > 0 and magnitude[0] > 0):
+        raise SignalError(
+            f"the loop gain at {frequency[0]:.4g} Hz is {gain[0]:.4g}, a positive gain above 1 is needed, "
+            "so the loop is open the wrong way round or does not regulate")
+
+    position = np.log10(frequency)
+    unity, _ = crossings(position, magnitude)
+    if not unity.size:
+        raise SignalError(f"the loop gain stays above 1 up to {frequency[-1]:.4g} Hz")
+    margins = 180 + np.interp(unity, position, phase)
+    worst = np.argmin(margins)
+
+    gains = []
+    for level in phase_levels(phase):
+        where, _ = crossings(position, phase, level)
+        gains.extend(-np.interp(where, position, magnitude))
+    if not gains:
+        raise SignalError(f"the phase never reaches -180 degrees up to {frequency[-1]:.4g} Hz")
+
+    return {
+        "dc_gain_db": magnitude[0],
+        "ugf_mhz": 10 ** unity[worst] / 1e6,
+        "pm_deg": margins[worst],
+        "gm_db": min(gains),
+    }
+
+
+def measure_loop(path):
+    table = read_table(path)
+    frequency = table.axis("frequency", strict=True)
+    gain = table.column("gain_re") + 1j * table.column("gain_im")
+    if not frequency[0] > 0:
+        raise MeasureError(f"{path}: frequency starts at {frequency[0]:.4g} Hz, a positive frequency is needed")
+    with blame(path):
+        return loop_margins(frequency, gain)
+
+
+# start-up
+
+def settle_time(t, signal, level, start, name):
+    # the last rise through the level counts, and a signal that was already above
+    # it at the start and stayed there settles at once
+    if signal[-1] < level:
+        raise SignalError(f"{name} ends at {signal[-1]:.4g}, below {level:.4g}, so it never settled")
+    times, rising = crossings(t, signal, level)
+    late = times[times > start]
+    if not late.size:
+        if np.interp(start, t, signal) < level:
+            raise SignalError(f"{name} never rises through {level:.4g} after {us(start)}")
+        return 0.0
+    return late[-1] - start
+
+
+def final_value(t, signal, name):
+    start = t[-1] - FINAL_WINDOW
+    if start <= t[0]:
+        raise SignalError(f"the run lasts {us(t[-1] - t[0])}, shorter than the final window of {us(FINAL_WINDOW)}")
+    value = average(t, signal, start, t[-1])
+    if not value > 0:
+        raise SignalError(f"{name} averages {value:.4g} at the end of the run, a positive final value is needed")
+    return value
+
+
+def ripple(t, signal):
+    # plain peak to peak, so what is left of the settling counts as ripple too
+    _, values = window(t, signal, t[-1] - FINAL_WINDOW, t[-1])
+    return values.max() - values.min()
+
+
+def start_times(t, vdd, start, good, vreg, sense):
+    return {
+        "good": settle_time(t, good, vdd / 2, start, "good"),
+        "vreg": settle_time(t, vreg, SETTLED_SHARE * final_value(t, vreg, "vreg"), start, "vreg"),
+        "ref": settle_time(t, sense, SETTLED_SHARE * final_value(t, sense, "sense"), start, "sense"),
+    }
+
+
+def measure_start(enable_path, powerup_path):
+    figures = {}
+
+    table = read_table(enable_path)
+    t = table.axis()
+    vdd = table.supply()
+    en, good, vreg, sense = (table.column(name) for name in ("en", "good", "vreg", "sense"))
+    with blame(enable_path):
+        start = enable_time(t, en, vdd)
+        times = start_times(t, vdd, start, good, vreg, sense)
+    figures.update({f"enable_{name}_us": value * 1e6 for name, value in times.items()})
+    figures["ripple_mv"] = ripple(t, vreg) * 1e3
+
+    table = read_table(powerup_path)
+    t = table.axis()
+    vsup, good, vreg, sense = (table.column(name) for name in ("vsup", "good", "vreg", "sense"))
+    vdd = vsup[-1]
+    if not vdd > 0:
+        raise MeasureError(f"{powerup_path}: vsup ends at {vdd:.4g} V, a positive supply is needed")
+    with blame(powerup_path):
+        if vsup[0] >= RAMP_SHARE * vdd:
+            raise SignalError(f"vsup starts at {vsup[0]:.4g} V, already at {RAMP_SHARE:.0%} of its final {vdd:.4g} V")
+        levels, rising = crossings(t, vsup, RAMP_SHARE * vdd)
+        start = levels[rising][0]
+        times = start_times(t, vdd, start, good, vreg, sense)
+    figures.update({f"powerup_{name}_us": value * 1e6 for name, value in times.items()})
+    return figures
+
+
+# command line
+
+def parse(argv):
+    parser = argparse.ArgumentParser(prog="rail.py", description="Figures of the ring rail benches.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    loop = commands.add_parser("loop", help="phase and gain margin of the rail loop")
+    loop.add_argument("file")
+    start = commands.add_parser("start", help="time until good, vreg and the reference current are up")
+    start.add_argument("enable_file")
+    start.add_argument("powerup_file")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    args = parse(argv)
+    try:
+        if args.command == "loop":
+            figures = measure_loop(args.file)
+        else:
+            figures = measure_start(args.enable_file, args.powerup_file)
+    except MeasureError as error:
+        print(error, file=sys.stderr)
+        return 1
+    report(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
