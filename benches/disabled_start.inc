@@ -11,4 +11,4 @@
 .nodeset v(xdut.vreg)=0 v(xdut.good)=0
 .nodeset v(xdut.xrail.on)=0 v(xdut.xrail.lag)={vdd} v(xdut.xrail.run)=0 v(xdut.xrail.off)={vdd}
 .nodeset v(xdut.xrail.supply)=0 v(xdut.xrail.nbias)=0 v(xdut.xrail.pbias)=0 v(xdut.xrail.start)=0
-.nodeset v(xdut.xrail.gate)={vdd} v(xdut.xrail.mirror)={vdd} v(xdut.xrail.level)=0 v(xdut.xrail.level_b)=0
+.nodeset v(xdut.xrail.gate)={vdd} v(xdut.xrail.mirror)={vdd} v(xdut.xrail.level)=0 v(xdut.xrail.level_b)={vdd} v(xdut.xrail.detect)={vdd}

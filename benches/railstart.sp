@@ -21,7 +21,7 @@ set wr_singlescale
 set wr_vecnames
 save vdd en xdut.good xdut.vreg xdut.xrail.sense
 
-tran 5n 3.4u
+tran 5n 4.1u
 let vsup = v(vdd)
 let good = v(xdut.good)
 let vreg = v(xdut.vreg)

@@ -28,7 +28,7 @@ cload clkout 0 20f
 .nodeset v(vreg)=0 v(good)=0
 .nodeset v(xrail.on)=0 v(xrail.lag)={vdd} v(xrail.run)=0 v(xrail.off)={vdd}
 .nodeset v(xrail.supply)=0 v(xrail.nbias)=0 v(xrail.pbias)=0 v(xrail.start)=0
-.nodeset v(xrail.gate)={vdd} v(xrail.mirror)={vdd} v(xrail.level)=0 v(xrail.level_b)=0
+.nodeset v(xrail.gate)={vdd} v(xrail.mirror)={vdd} v(xrail.level)=0 v(xrail.level_b)={vdd} v(xrail.detect)={vdd}
 
 .control
 set num_threads=1
