@@ -3,92 +3,104 @@
 * enable, on at once and off after a delay
 xm1 on en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xm2 on en_b vdd vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm3 lag on n3 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm56 n3 on vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm4 lag on vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xc1 lag vss cap_cmim w=20u l=20u                    ; 600 fF, off rises 0.5 to 0.9 us after en_b
-xm5 run lag vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm6 run lag vdd vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm7 off run n4 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm57 n4 run vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm8 off run vdd vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm3 lag on n1 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm4 n1 on vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm5 lag on vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xc1 lag vss cap_cmim w=20u l=20u                    ; 600 fF, off rises 0.48 to 0.87 us after en_b
+xm6 run lag vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm7 run lag vdd vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm8 off run n2 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm9 n2 run vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm10 off run vdd vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* an en_b pulse shorter than the delay leaves the rail up, so a short disable
+* does not drain the ring's supply, while good still falls with en_b
 
 * header
-xm9 supply off vdd vdd sg13_lv_pmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm10 supply off vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm11 supply off vdd vdd sg13_lv_pmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm12 supply off vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* the long nmos below leak tens of nA at ff_hot with their gates at vss, so they
+* sit behind this header
 
 * current reference
-xm11 nbias nbias vss vss sg13_lv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm12 cascode cascode nbias vss sg13_lv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm13 inner nbias sense vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; eight times xm11
-xm14 pbias cascode inner vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm13 nbias nbias vss vss sg13_lv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm14 cascode cascode nbias vss sg13_lv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm15 inner nbias sense vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm16 pbias cascode inner vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; holds the drain of xm15 at the level of xm13
 xr1 sense vss vss rhigh w=0.5u l=61u b=9            ; 1.8 Mohm, 40 nA at tt
-xm15 pbias pbias supply vdd sg13_lv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm16 cascode pbias supply vdd sg13_lv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm17 pbias pbias supply vdd sg13_lv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm18 cascode pbias supply vdd sg13_lv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * start-up
 xc2 run start cap_cmim w=4u l=4u
-xm17 pbias start vss vss sg13_lv_nmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xm18 start nbias vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm19 start off vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm19 pbias start vss vss sg13_lv_nmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xm20 start nbias vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm21 start off vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* the rise of run lifts start, and xm19 pulls pbias down until the reference
+* current discharges start through xm20. At ff_hot the subthreshold current of
+* xm19 adds about 8 nA to the reference and lifts vreg by about 35 mV.
 
 * reference voltage
-xm20 ref pbias supply vdd sg13_lv_pmos w=1.5u l=6u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xm21 ref ref stack1 vss sg13_lv_nmos w=1.15u l=24u ad=0.391p as=0.391p pd=2.98u ps=2.98u
-xm22 stack1 stack1 stack2 vss sg13_lv_nmos w=1.15u l=24u ad=0.391p as=0.391p pd=2.98u ps=2.98u
-xm23 stack2 stack2 vss vss sg13_lv_nmos w=1.15u l=24u ad=0.391p as=0.391p pd=2.98u ps=2.98u
+xm22 ref pbias supply vdd sg13_lv_pmos w=1.5u l=6u ad=0.51p as=0.51p pd=3.68u ps=3.68u   ; the reference current
+xm23 ref ref stack1 vss sg13_lv_nmos w=1.15u l=24u ad=0.391p as=0.391p pd=2.98u ps=2.98u
+xm24 stack1 stack1 stack2 vss sg13_lv_nmos w=1.15u l=24u ad=0.391p as=0.391p pd=2.98u ps=2.98u
+xm25 stack2 stack2 vss vss sg13_lv_nmos w=1.15u l=24u ad=0.391p as=0.391p pd=2.98u ps=2.98u
 
-* reference settled
-xm24 settled pbias supply vdd sg13_lv_pmos w=0.3u l=6u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm25 settled stack2 vss vss sg13_lv_nmos w=0.4u l=24u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xm26 settled_b settled vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm27 settled_b settled supply vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm28 ref pbias charge vdd sg13_lv_pmos w=1.5u l=6u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xm29 charge settled_b supply vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* stack settled
+xm26 settled pbias supply vdd sg13_lv_pmos w=0.3u l=6u ad=0.102p as=0.102p pd=1.28u ps=1.28u   ; 0.2 of xm22
+xm27 settled stack2 vss vss sg13_lv_nmos w=0.4u l=24u ad=0.136p as=0.136p pd=1.48u ps=1.48u   ; 0.35 of xm25
+xm28 settled_b settled vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm29 settled_b settled supply vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm30 ref pbias charge vdd sg13_lv_pmos w=1.5u l=6u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xm31 charge settled_b supply vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* the stack charges in several us on the reference current alone, so xm30 doubles
+* it until the bottom diode carries 0.57 of its final current
 
 * amplifier
-xm30 tail nbias sink vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm31 sink run vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm32 tail nbias boost vss sg13_lv_nmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xm33 boost level_b sink vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm34 mirror fb tail vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm35 gate ref tail vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm36 mirror mirror vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm37 gate mirror vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm32 tail nbias sink vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; four times the reference current
+xm33 sink run vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm34 tail nbias boost vss sg13_lv_nmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u   ; three times more until vreg is up
+xm35 boost level_b sink vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm36 mirror fb tail vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; narrow, so the tail keeps 0.1 V at ss_cold
+xm37 gate ref tail vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm38 mirror mirror vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm39 gate mirror vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xc3 gate vreg cap_cmim w=15u l=15u                  ; 340 fF
 
 * pass device and decoupling
-xm38 pass off vdd vdd sg13_lv_pmos w=4u l=0.3u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xm39 vreg gate pass vdd sg13_lv_pmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xm40 pass off vdd vdd sg13_lv_pmos w=4u l=0.3u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm41 vreg gate pass vdd sg13_lv_pmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u   ; wide, so the gate stays high enough for xm37 at ss_cold
 xc4 vreg vss cap_cmim w=36u l=36u                   ; 1.9 pF
 
 * rail off
-xm40 gate run vdd vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm41 mirror run vdd vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm63 detect run vdd vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm42 vreg off vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm42 gate run vdd vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm43 mirror run vdd vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm44 detect run vdd vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm45 vreg off vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* detect starts high, so level cannot rise while the header charges supply
 
 * level detector
-xm43 detect_tail nbias sink vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm44 detect fb detect_tail vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm45 supply ref detect_tail vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm46 detect detect supply vdd sg13_lv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm47 level detect supply vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xm48 level nbias vss vss sg13_lv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm49 level nbias hold vss sg13_lv_nmos w=0.75u l=2u ad=0.255p as=0.255p pd=2.18u ps=2.18u
-xm58 hold level_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm59 level off vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm60 level_b level n5 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm62 n5 level vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm61 level_b level vdd vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm46 detect_tail nbias sink vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm47 detect fb detect_tail vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm48 supply ref detect_tail vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm49 detect detect supply vdd sg13_lv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm50 level detect supply vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm51 level nbias vss vss sg13_lv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm52 level nbias hold vss sg13_lv_nmos w=0.75u l=2u ad=0.255p as=0.255p pd=2.18u ps=2.18u
+xm53 hold level_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm54 level off vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm55 level_b level n3 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm56 n3 level vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm57 level_b level vdd vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* level rises when fb comes within about 30 mV of ref and falls only 115 mV below
+* it, so ripple on vreg never clears it
 
 * flag
-xm50 good en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm51 good level_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm52 good settled vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm53 good level_b n1 vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm54 n1 settled n2 vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm55 n2 en_b vdd vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm58 good en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm59 good level_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm60 good settled vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm61 good level_b n4 vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm62 n4 settled n5 vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm63 n5 en_b vdd vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * wiring
 xw1 on vss cparasitic c=1f
@@ -114,10 +126,10 @@ xw20 boost vss cparasitic c=1f
 xw21 mirror vss cparasitic c=2f
 xw22 gate vss cparasitic c=2f
 xw23 pass vss cparasitic c=1f
-xw24 level vss cparasitic c=1f
-xw27 detect_tail vss cparasitic c=1f
-xw28 detect vss cparasitic c=1f
-xw25 hold vss cparasitic c=1f
-xw26 level_b vss cparasitic c=1f
+xw24 detect_tail vss cparasitic c=1f
+xw25 detect vss cparasitic c=1f
+xw26 level vss cparasitic c=1f
+xw27 hold vss cparasitic c=1f
+xw28 level_b vss cparasitic c=1f
 
 .ends
