@@ -39,8 +39,21 @@ let vreg_v = v(vreg)
 let rail_own_ua = (i(vsupply) - i(vload))*1e6
 print vreg_v rail_own_ua
 
-dc vdd 1.08 1.32 0.01
-let vreg_line_mv = (vecmax(v(vreg)) - vecmin(v(vreg)))*1e3
+* each sweep starts from the operating point, because a first step of 0.12 V found
+* a dc solution with vreg at vdd at tt and -40 C that a transient ramp never visits
+let corner = v(vdd)
+set corner = "$&corner"
+dc vdd $corner 1.32 0.01
+let high = vecmax(v(vreg))
+let low = vecmin(v(vreg))
+set up_high = "$&high"
+set up_low = "$&low"
+dc vdd $corner 1.08 -0.01
+let high = vecmax(v(vreg))
+let low = vecmin(v(vreg))
+let top = (high + $up_high + abs(high - $up_high))/2
+let bottom = (low + $up_low - abs(low - $up_low))/2
+let vreg_line_mv = (top - bottom)*1e3
 print vreg_line_mv
 
 ac dec 20 10 100g

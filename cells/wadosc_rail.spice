@@ -45,13 +45,13 @@ xm23 ref ref stack1 vss sg13_lv_nmos w=1.15u l=24u ad=0.391p as=0.391p pd=2.98u 
 xm24 stack1 stack1 stack2 vss sg13_lv_nmos w=1.15u l=24u ad=0.391p as=0.391p pd=2.98u ps=2.98u
 xm25 stack2 stack2 vss vss sg13_lv_nmos w=1.15u l=24u ad=0.391p as=0.391p pd=2.98u ps=2.98u
 
-* stack settled
-xm26 settled pbias supply vdd sg13_lv_pmos w=0.3u l=6u ad=0.102p as=0.102p pd=1.28u ps=1.28u   ; 0.2 of xm22
-xm27 settled stack2 vss vss sg13_lv_nmos w=0.4u l=24u ad=0.136p as=0.136p pd=1.48u ps=1.48u   ; 0.35 of xm25
-xm28 settled_b settled vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm29 settled_b settled supply vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm30 ref pbias charge vdd sg13_lv_pmos w=1.5u l=6u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xm31 charge settled_b supply vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* stack charging
+xm26 charging pbias supply vdd sg13_lv_pmos w=0.3u l=6u ad=0.102p as=0.102p pd=1.28u ps=1.28u   ; 0.2 of xm22
+xm27 charging stack2 vss vss sg13_lv_nmos w=0.4u l=24u ad=0.136p as=0.136p pd=1.48u ps=1.48u   ; 0.35 of xm25
+xm28 charged charging vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm29 charged charging supply vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm30 ref pbias extra vdd sg13_lv_pmos w=1.5u l=6u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xm31 extra charged supply vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * the stack charges in several us on the reference current alone, so xm30 doubles
 * it until the bottom diode carries 0.57 of its final current
 
@@ -97,9 +97,9 @@ xm57 level_b level vdd vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.2
 * flag
 xm58 good en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xm59 good level_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm60 good settled vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm60 good charging vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xm61 good level_b n4 vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm62 n4 settled n5 vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm62 n4 charging n5 vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xm63 n5 en_b vdd vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * wiring
@@ -117,9 +117,9 @@ xw11 start vss cparasitic c=1f
 xw12 ref vss cparasitic c=2f
 xw13 stack1 vss cparasitic c=1f
 xw14 stack2 vss cparasitic c=1f
-xw15 settled vss cparasitic c=1f
-xw16 settled_b vss cparasitic c=1f
-xw17 charge vss cparasitic c=1f
+xw15 charging vss cparasitic c=1f
+xw16 charged vss cparasitic c=1f
+xw17 extra vss cparasitic c=1f
 xw18 tail vss cparasitic c=1f
 xw19 sink vss cparasitic c=1f
 xw20 boost vss cparasitic c=1f
