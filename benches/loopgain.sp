@@ -16,10 +16,7 @@ xcore vreg 0 en_b kick p1 p2 p3 q1 q2 q3 wadosc_core
 xbuf vdd 0 en_b 0 kick q1 q2 q3 clk wadosc_buffer
 cload clk 0 20f
 
-* the rail's reference has a second operating point with no current, so the
-* running one is given as the start
-.nodeset v(xrail.nbias)=0.2 v(xrail.cascode)=0.45 v(xrail.pbias)={vdd-0.4} v(xrail.supply)={vdd}
-.nodeset v(xrail.ref)=0.8 v(vreg)=0.8 v(xrail.run)={vdd} v(xrail.off)=0
+.include rail_running.inc
 
 .control
 set num_threads=1
