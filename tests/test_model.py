@@ -93,7 +93,7 @@ def test_top_level_is_the_schematic_wiring():
     assert text.startswith(".subckt wadosc vdd vss en clk")
     assert text.rstrip().endswith(".ends")
     assert ".include" not in text
-    assert "xcore vdd vss en_b kick p1 p2 p3 q1 q2 q3 wadosc_core" in text
+    assert "xcore vreg vss en_b kick p1 p2 p3 q1 q2 q3 wadosc_core" in text
 
 
 def test_failed_simulation_is_caught(tmp_path):
