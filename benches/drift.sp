@@ -15,29 +15,30 @@ xdut vdd 0 en clk wadosc
 
 .control
 set num_threads=1
+* reset returns the temperature to the corner's, so each option comes after it
 set wr_singlescale
 set wr_vecnames
 save vdd en clk
 
 set celsius = -40
-option temp=$celsius
 reset
+option temp=$celsius
 tran 5n 11u
 let vsup = v(vdd)
 let celsius = 0 * vsup + $celsius
 wrdata drift_cold.txt vsup celsius en clk
 
 set celsius = 27
-option temp=$celsius
 reset
+option temp=$celsius
 tran 5n 11u
 let vsup = v(vdd)
 let celsius = 0 * vsup + $celsius
 wrdata drift_room.txt vsup celsius en clk
 
 set celsius = 105
-option temp=$celsius
 reset
+option temp=$celsius
 tran 5n 11u
 let vsup = v(vdd)
 let celsius = 0 * vsup + $celsius

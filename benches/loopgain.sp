@@ -3,7 +3,10 @@ wadosc ring stage gain at the dc equilibrium
 .include ../cells/wadosc.spice
 
 * the closed ring rests at its symmetric point, where a small current into p1
-* moves every node, so the slope from p2 to p3 is the loaded gain of stage 3
+* moves every node, so the slope from p2 to p3 is the loaded gain of stage 3. The
+* sweep starts from that point and injects one way only, because with the high
+* gain at ss_cold a first point at -100 nA left the operating point unsolved and
+* the transient that stands in for it ends off the balanced point.
 .param vdd=1.2
 vdd vdd 0 {vdd}
 ven en_b 0 0
@@ -20,8 +23,13 @@ cload clk 0 20f
 
 .control
 set num_threads=1
-dc iinj -100n 100n 10n
-let stage_gain = -(v(p3)[20] - v(p3)[0])/(v(p2)[20] - v(p2)[0])
-print stage_gain
+dc iinj 0 100n 10n
+let stage_gain = -(v(p3)[10] - v(p3)[0])/(v(p2)[10] - v(p2)[0])
+let spread = abs(v(p1)[0] - v(p2)[0]) + abs(v(p2)[0] - v(p3)[0])
+if spread < 1m
+  print stage_gain
+else
+  echo "the ring is off its balanced point with no injection, so the sweep holds no gain"
+end
 .endc
 .end

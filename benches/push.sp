@@ -18,19 +18,19 @@ set wr_vecnames
 save vdd en clk
 alterparam scale = 0.9
 reset
-tran 2n 16u
+tran 5n 10u
 let vsup = v(vdd)
 wrdata push_low.txt vsup en clk
 
 alterparam scale = 1
 reset
-tran 2n 16u
+tran 5n 10u
 let vsup = v(vdd)
 wrdata push_mid.txt vsup en clk
 
 alterparam scale = 1.1
 reset
-tran 2n 16u
+tran 5n 10u
 let vsup = v(vdd)
 wrdata push_high.txt vsup en clk
 .endc

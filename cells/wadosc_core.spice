@@ -10,7 +10,7 @@ xm1 out in vss vss sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * for a gain above 3 at ff_hot
 
 * node capacitance
-xc1 out vss cap_cmim w=15.8u l=15.8u                ; 374 fF, about 90% of the node
+xc1 out vss cap_cmim w=15.3u l=15.3u                ; 351 fF, about 90% of the node
 
 .ends
 
@@ -32,7 +32,7 @@ xmd2 p2 vss vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.6
 xmd3 p3 vss vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * end-column capacitors, so every stage capacitor has a neighbour on each side
-xcd1 vss vss cap_cmim w=15.8u l=15.8u
-xcd2 vss vss cap_cmim w=15.8u l=15.8u
+xcd1 vss vss cap_cmim w=15.3u l=15.3u
+xcd2 vss vss cap_cmim w=15.3u l=15.3u
 
 .ends

@@ -30,8 +30,10 @@ SPINE_X = 19.65
 STRIP_A = 8.75
 STRIP_B = 10.75
 CAP_X, CAP_Y = 2.0, BUNDLE[-1] + LINE + 2.0
-CAP_W = 15.8
+CAP_W = 15.3
 TAP_Y = CAP_Y + CAP_W / 2
+# top plate strap from inside the plate to the spine
+PLATE_X = CAP_X + CAP_W - 0.4
 STRIP_Y = CAP_Y + CAP_W + 3.5
 STRIP_L = 85.0
 RAIL_Y = (STRIP_Y - 1.4, STRIP_Y - 0.8)
@@ -124,7 +126,7 @@ def stage(k):
     via("Metal1", "Metal2", x + SPINE_X, 2.25)
     rect("Metal2", x + 19.5, 2.15, x + 19.8, STRIP_Y - 0.2)
     via("Metal2", "TopMetal1", x + SPINE_X, TAP_Y)
-    rect("TopMetal1", x + 17.4, TAP_Y - 0.82, x + 18.9, TAP_Y + 0.82)
+    rect("TopMetal1", x + PLATE_X, TAP_Y - 0.82, x + 18.9, TAP_Y + 0.82)
     rect("Metal1", x + STRIP_B + 0.02, STRIP_Y - 0.45, x + 19.8, STRIP_Y - 0.15)
     via("Metal1", "Metal2", x + SPINE_X, STRIP_Y - 0.3)
 
@@ -161,8 +163,8 @@ def dummy(column):
 
     # dummy capacitor, both plates to vss through one stack on its own spine
     device("cmim", x + CAP_X, CAP_Y, w=f"{CAP_W:g}u", l=f"{CAP_W:g}u")
-    rect("TopMetal1", x + 17.4, TAP_Y - 0.82, x + 18.9, TAP_Y + 0.82)
-    rect("Metal5", x + 18.3, TAP_Y - 0.3, x + 19.8, TAP_Y + 0.3)
+    rect("TopMetal1", x + PLATE_X, TAP_Y - 0.82, x + 18.9, TAP_Y + 0.82)
+    rect("Metal5", x + CAP_X + CAP_W + 0.5, TAP_Y - 0.3, x + 19.8, TAP_Y + 0.3)
     via("Metal1", "TopMetal1", x + SPINE_X, TAP_Y)
     rect("Metal1", x + 19.5, 0.4, x + 19.8, TAP_Y + 0.2)
 
