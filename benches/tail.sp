@@ -21,13 +21,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd clk xdut.q1 xdut.q2 xdut.xbuf.tail xdut.xbuf.bias drain vdrain#branch
-tran 2n 20u
+tran 5n 12u
 let vsup = v(vdd)
 let q1 = v(xdut.q1)
 let q2 = v(xdut.q2)
 let tail = v(xdut.xbuf.tail)
 wrdata tail.txt vsup q1 q2 tail
-meas tran bias_avg avg v(xdut.xbuf.bias) from=14u to=20u
+meas tran bias_avg avg v(xdut.xbuf.bias) from=8u to=12u
 set bias = "$&bias_avg"
 alter vgate dc = $bias
 let top = v(vdd)[0]

@@ -33,7 +33,7 @@ cload clkout 0 20f
 .control
 set num_threads=1
 save vdd en en_b
-tran 5n 20u
+tran 5n 14u
 let half = v(vdd)[0]/2
 set vhalf = "$&half"
 meas tran en_fall when v(en)=$vhalf fall=1

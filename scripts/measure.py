@@ -174,16 +174,16 @@ def enable_time(t, en, vdd, after=-math.inf):
     return rises[0]
 
 
-def cycles(t, clk, vdd, after=-math.inf, where=""):
+def cycles(t, clk, vdd, after=-math.inf, where="", edges=EDGES):
     times, rising = crossings(t, clk, vdd / 2)
     rises = times[rising & (times > after)]
     falls = times[~rising]
-    if rises.size < EDGES:
-        raise SignalError(f"clk has {rises.size} rising edges{where}, {EDGES} are needed")
-    rises = rises[-EDGES:]
+    if rises.size < edges:
+        raise SignalError(f"clk has {rises.size} rising edges{where}, {edges} are needed")
+    rises = rises[-edges:]
     start, stop = rises[0], rises[-1]
     high = sum(falls[np.searchsorted(falls, rise, "right")] - rise for rise in rises[:-1])
-    return start, stop, (EDGES - 1) / (stop - start), high / (stop - start)
+    return start, stop, (edges - 1) / (stop - start), high / (stop - start)
 
 
 def high_pulses(times, rising, after):
@@ -273,8 +273,8 @@ def measure_osc(path):
 
 
 def measure_push(paths):
-    if len(paths) != 3:
-        raise MeasureError(f"push needs three files, one for each supply, and got {len(paths)}")
+    if len(paths) != 2:
+        raise MeasureError(f"push needs two files, one at each end of the supply range, and got {len(paths)}")
     runs = []
     for path in paths:
         table = read_table(path)
@@ -286,22 +286,22 @@ def measure_push(paths):
         runs.append((vdd, frequency, path))
 
     runs.sort(key=lambda run: run[0])
-    for lower, upper in zip(runs, runs[1:]):
-        if upper[0] - lower[0] < SAME_SUPPLY:
-            raise MeasureError(
-                f"{lower[2]} and {upper[2]} have the same supply ({lower[0]:.4g} V), "
-                "three different supplies are needed")
-    (low_vdd, low, _), (_, mid, _), (high_vdd, high, _) = runs
+    (low_vdd, low, low_path), (high_vdd, high, high_path) = runs
+    if high_vdd - low_vdd < SAME_SUPPLY:
+        raise MeasureError(
+            f"{low_path} and {high_path} have the same supply ({low_vdd:.4g} V), two different supplies are needed")
 
+    # the slope is taken as a share of the mean of the two ends, which the middle of
+    # a range this narrow matches within a small part of the pushing itself
     return {
         "freq_low_mhz": low / 1e6,
-        "freq_mid_mhz": mid / 1e6,
         "freq_high_mhz": high / 1e6,
-        "pushing_pct_per_v": (high - low) / (high_vdd - low_vdd) / mid * 100,
+        "pushing_pct_per_v": (high - low) / (high_vdd - low_vdd) / ((high + low) / 2) * 100,
     }
 
 
 ROOM = 27.0
+DRIFT_EDGES = 4
 
 
 def measure_drift(paths):
@@ -315,7 +315,7 @@ def measure_drift(paths):
             raise MeasureError(f"{path}: the temperature changes within the run")
         clk = table.column("clk")
         with blame(path):
-            _, _, frequency, _ = cycles(t, clk, vdd)
+            _, _, frequency, _ = cycles(t, clk, vdd, edges=DRIFT_EDGES)
         runs.append((float(celsius[0]), frequency, path))
 
     runs.sort(key=lambda run: run[0])

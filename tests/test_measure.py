@@ -153,18 +153,23 @@ def push_file(path, vdd, frequency):
     return write(path, time=t, vsup=vdd, clk=sample(t, clk) * vdd / VDD)
 
 
-@pytest.mark.parametrize("low, high, pushing", [(0.95e6, 1.06e6, 45.8333), (1.06e6, 0.95e6, -45.8333)])
+@pytest.mark.parametrize("low, high, pushing", [(0.95e6, 1.06e6, 45.6053), (1.06e6, 0.95e6, -45.6053)])
 def test_push_known_answer_and_sign(tmp_path, capsys, low, high, pushing):
-    files = [push_file(tmp_path / "mid.txt", 1.2, 1.0e6),
-             push_file(tmp_path / "high.txt", 1.32, high),
+    files = [push_file(tmp_path / "high.txt", 1.32, high),
              push_file(tmp_path / "low.txt", 1.08, low)]
     code, out, err = run(capsys, "push", *files)
     assert code == 0, err
     result = figures(out)
     assert result["freq_low_mhz"] == pytest.approx(low / 1e6, rel=1e-5)
-    assert result["freq_mid_mhz"] == pytest.approx(1.0, rel=1e-5)
     assert result["freq_high_mhz"] == pytest.approx(high / 1e6, rel=1e-5)
     assert result["pushing_pct_per_v"] == pytest.approx(pushing, rel=1e-4)
+
+
+def test_push_needs_two_files(tmp_path, capsys):
+    files = [push_file(tmp_path / name, vdd, 1e6) for name, vdd in (("a.txt", 1.08), ("b.txt", 1.2), ("c.txt", 1.32))]
+    code, out, err = run(capsys, "push", *files)
+    assert code != 0 and out == ""
+    assert "push needs two files, one at each end of the supply range, and got 3" in err
 
 
 # drift
@@ -544,8 +549,7 @@ def powerup_few_edges(tmp_path):
 
 
 def equal_supplies(tmp_path):
-    return ["push", push_file(tmp_path / "a.txt", 1.2, 1e6), push_file(tmp_path / "b.txt", 1.2, 1e6),
-            push_file(tmp_path / "c.txt", 1.32, 1.1e6)]
+    return ["push", push_file(tmp_path / "a.txt", 1.2, 1e6), push_file(tmp_path / "b.txt", 1.2, 1.1e6)]
 
 
 @pytest.mark.parametrize("argv, message", [
