@@ -15,12 +15,13 @@ xdut vdd 0 en clk wadosc
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vdd en clk xdut.q1 xdut.q2 vdd#branch
+save vdd en clk xdut.q1 xdut.q2 xdut.vreg vdd#branch
 tran 5n 14u
 let vsup = v(vdd)
 let q1 = v(xdut.q1)
 let q2 = v(xdut.q2)
 let idd = -i(vdd)
-wrdata osc.txt vsup en clk q1 q2 idd
+let vreg = v(xdut.vreg)
+wrdata osc.txt vsup en clk q1 q2 idd vreg
 .endc
 .end

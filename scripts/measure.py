@@ -249,7 +249,7 @@ def measure_osc(path):
     table = read_table(path)
     t = table.axis()
     vdd = table.supply()
-    vsup, en, clk, q1, q2, idd = (table.column(name) for name in ("vsup", "en", "clk", "q1", "q2", "idd"))
+    vsup, en, clk, q1, q2, idd, vreg = (table.column(name) for name in ("vsup", "en", "clk", "q1", "q2", "idd", "vreg"))
 
     with blame(path):
         enable = enable_time(t, en, vdd)
@@ -261,6 +261,7 @@ def measure_osc(path):
                 f"idd averages {current * 1e6:.4g} uA while running, but the supply must deliver current")
         _, swing = window(t, q1, start, stop)
         dip = high_dip(t, clk, vsup, vdd, start, stop)
+        _, rail = window(t, vreg, start, stop)
 
     return {
         "freq_mhz": frequency / 1e6,
@@ -269,6 +270,8 @@ def measure_osc(path):
         "idd_run_ua": current * 1e6,
         "amplitude_mv": (swing.max() - swing.min()) * 1e3,
         "clk_dip_mv": dip * 1e3,
+        "vreg_mv": np.mean(rail) * 1e3,
+        "vreg_ripple_mv": (rail.max() - rail.min()) * 1e3,
     }
 
 

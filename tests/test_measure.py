@@ -80,7 +80,7 @@ ENABLE = EN_RISE + 5e-9
 TAP_START = 1.2e-6
 
 
-def osc_file(path, startup=(), duty=0.3, cycles=9, sign=1.0, drop=None, en_high=VDD, dips=()):
+def osc_file(path, startup=(), duty=0.3, cycles=9, sign=1.0, drop=None, en_high=VDD, dips=(), ripple=0.004):
     clk = list(startup) + train(TRAIN, PERIOD, [duty * PERIOD] * cycles)
     en = [(EN_RISE, 0.0), (EN_RISE + 10e-9, en_high)]
     notches = [point for time, depth in dips for point in ((time - 0.5e-9, 0.0), (time, depth), (time + 0.5e-9, 0.0))]
@@ -88,7 +88,9 @@ def osc_file(path, startup=(), duty=0.3, cycles=9, sign=1.0, drop=None, en_high=
     q1, q2 = taps(t, [(TAP_START, np.inf)])
     idd = 5e-6 + 2e-6 * np.sin(2 * np.pi * t / PERIOD) + 1e-3 * ((t > 1.0e-6) & (t < 1.1e-6))
     clk = sample(t, clk) - (sample(t, notches) if notches else 0)
-    columns = dict(time=t, vsup=VDD, en=sample(t, en), clk=clk, q1=q1, q2=q2, idd=sign * idd)
+    # vreg sags after the enable, then ripples at three times the clk frequency
+    vreg = 0.75 - 0.2 * (t < TRAIN) + ripple / 2 * np.sin(6 * np.pi * t / PERIOD)
+    columns = dict(time=t, vsup=VDD, en=sample(t, en), clk=clk, q1=q1, q2=q2, idd=sign * idd, vreg=vreg)
     columns.pop(drop, None)
     return write(path, **columns)
 
@@ -104,6 +106,20 @@ def test_osc_known_answers(tmp_path, capsys):
     assert result["idd_run_ua"] == pytest.approx(5.0, rel=1e-4)
     assert result["amplitude_mv"] == pytest.approx(200.0, abs=0.05)
     assert result["clk_dip_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert result["vreg_mv"] == pytest.approx(750.0, abs=0.05)
+    assert result["vreg_ripple_mv"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_osc_without_vreg_fails(tmp_path, capsys):
+    code, out, err = run(capsys, "osc", osc_file(tmp_path / "osc.txt", drop="vreg"))
+    assert code != 0 and out == ""
+    assert "osc.txt: no column 'vreg'" in err
+
+
+def test_osc_ripple_scales(tmp_path, capsys):
+    code, out, err = run(capsys, "osc", osc_file(tmp_path / "osc.txt", ripple=0.009))
+    assert code == 0, err
+    assert figures(out)["vreg_ripple_mv"] == pytest.approx(9.0, abs=0.02)
 
 
 @pytest.mark.parametrize("startup, edge", [
