@@ -126,7 +126,7 @@ Four changes were made to the plan while the blocks were first built: the enable
      - en falls 20 ns before a clk fall and rises again 3 to 5 ns after it. en_b is high for only 1.5 to 3 ns, en_d falls after en_b has dropped, and the kick node is driven to -0.83 to -0.88 V at tt, so the next kick reaches only 0.17 to 0.47 V. clk stayed clean in that run.
      - low
      - en_d now falls at once when en_b rises and rises a few ns after en_b falls, and the kick reset is 1 um wide. The same sweep then gave -0.55 V and a next kick of 0.64 V for a 1.5 ns pulse, and -0.14 V and 1.02 V from 3.8 ns on (enable and kick blocks at tt).
-     - ``toggle`` bench, cases ``blip2`` to ``blip5`` (en back 2 to 5 ns after the clk fall), and project rows ``blip_first_edge`` and ``blip_shortest_high`` at every corner. en_b may stay low through the shortest of them, but the measurement fails unless en is low at the clk fall, en_b is low again within 50 ns of the re-enable, and at least one case makes an en_b pulse. At tt three of the four cases made a pulse, the shortest 2.5 ns, the kick node fell to -0.21 V at most, the next kick reached at least 0.90 V, clk rose 0.69 us after the re-enable and no high pulse was shorter than 49.8% of the period (``signoff sim signoff/wadosc.toml toggle --corner tt`` with the extracted core, on commit 40e1f7e with the four blip cases in the working tree).
+     - ``toggle_blip_2_5`` and ``toggle_blip_3_4`` benches, cases ``blip2`` to ``blip5`` (en back 2 to 5 ns after the clk fall, paired so that each bench holds a case that makes an en_b pulse at every corner), and project rows ``blip_first_edge_2_5``, ``blip_first_edge_3_4``, ``blip_shortest_high_2_5`` and ``blip_shortest_high_3_4`` at every corner. en_b may stay low through the shortest of them, but the measurement fails unless en is low at the clk fall, en_b is low again within 50 ns of the re-enable, and at least one case of the bench makes an en_b pulse. The figures that follow are those of the single ``toggle`` bench of version 1. At tt three of the four cases made a pulse, the shortest 2.5 ns, the kick node fell to -0.21 V at most, the next kick reached at least 0.90 V, clk rose 0.69 us after the re-enable and no high pulse was shorter than 49.8% of the period (``signoff sim signoff/wadosc.toml toggle --corner tt`` with the extracted core, on commit 40e1f7e with the four blip cases in the working tree).
 
 The review also worked these cases, which held: the disabled current at ff_hot (34 nA from single-block operating points), the time-out at the three corners (3.0 to 4.7 us) and at ff, 1.32 V and -40 C (2.03 us), a reset released while sq_b is high, and the order of the divider reset and the ring release, where the reset lets go 25 to 70 ns before the kick device frees p1 while sq_b is still static.
 
