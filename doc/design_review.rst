@@ -192,3 +192,64 @@ The model bench as built (its recipe is in doc/datasheet.md, section Ring model)
      - low
      - The decks take those wire loads from the top level, as the macro run takes the top level itself. C at p1 rose from 424.0 to 424.7 fF at tt.
      - Model bench at every corner, test ``test_tap_wiring_from_the_top_level``.
+
+
+Review of the version 2 plan
+----------------------------
+
+Once version 1 met every locked row with its core drawn and extracted, the plan for version 2 (a regulated ring rail, a trim with on-chip calibration, and every block drawn) was read by a reviewer who had no part in it, given the specification, the plan, the kit notes, the circuit as built and its measured figures. It worked by reading and hand calculation and ran no simulation. DR25 to DR29 are its findings. DR30 to DR33 were found in a clean-clone run of the version 1 CI on another machine and in its waveforms. The rail and the repairs are built; the trim and the calibration are not yet, so the parts of DR26 and DR28 that concern them are covered once those blocks exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR25
+     - The pass device drops out near 0.96 V at ss_cold, and a rail that falls with temperature sits far lower at 105 C. With the 0.5/4 um ring NMOS of version 1, the drop across the load falls to about 0.3 V at ff_hot and the stage gain to about 2 by estimate, so the ring may not start there.
+     - high
+     - vreg is held to a window by the rail's diode stack: 0.944 V at ss_cold, 0.755 V at tt and 0.628 V at ff_hot. The ring NMOS is widened to 2/4 um, so the ring sits lower on its rail, and the core is redrawn with the same script. With the 0.5/4 um stage on the first rail the gain at ff_hot was 1.97; with the 2/4 um stage it is 3.71 at ff_hot, 5.91 at tt and 9.13 at ss_cold.
+     - ``loopgain`` at every corner under the project row ``stage_gain``, ``make crossings`` at ff, 1.08 V and 105 C (doc/crossings.md), ``railloop`` (``vreg_v``) at every corner.
+   * - DR26
+     - The frequency of version 1 rises 16% at tt, 9% at ff and 22% at ss from -40 to 105 C. A rail slope that cancels tt leaves several percent at ff, so a trimmed accuracy of 3% cannot close at every process corner, and a plain successive-approximation search stops up to one step from its target.
+     - high
+     - The drift goal is set at tt, with ss and ff measured and stated. The rail falls by about 1.1 mV/K, the steepest slope that its window allows with the present stack, which leaves the drift at tt well outside the 2% goal; the stretch row is printed as unmet and stands in ``signoff/pending``. The search's last comparison belongs to the calibration, which is not built yet.
+     - ``drift`` bench under the project stretch row ``drift`` at tt, ``make crossings`` at ss and ff (doc/crossings.md). The calibration bench comes with the trim.
+   * - DR27
+     - An en_b pulse of a few ns pulls the rail's reference and pass gate off within about 1 ns, the ring drains the decoupling capacitor while the rail restarts, and en_d, which rose while vreg still looked up, has spent the kick, so the divider makes uneven decisions (the 41.5% case of version 1).
+     - high
+     - The rail's own enable follows a fall of en_b at once and a rise only after 0.48 to 0.87 us, so a pulse shorter than that leaves the reference and vreg up. The flag ``good`` is cleared at once by every rise of en_b, and en_d waits for it, so every re-enable gets a fresh kick with the divider held.
+     - ``toggle_blip_2_5`` and ``toggle_blip_3_4`` with the project rows ``blip_first_edge_*`` and ``blip_shortest_high_*`` at every corner, ``powerup`` (project row ``powerup_shortest_high``), ``railstart``.
+   * - DR28
+     - wadosc_cal holds about 40 flip-flops, whose leakage at the hot corner alone would break the 100 nA disabled row if it sat on the macro's supply.
+     - high
+     - wadosc_cal will sit on the chip's digital supply, and ``idd_off`` counts the analog macro alone. Not built yet.
+     - ``off`` bench (row ``idd_off``) for the analog macro. The leakage of wadosc_cal comes with that block.
+   * - DR29
+     - A loop broken at a net inside the rail has nothing to break once the rail is drawn and extracted flat, so the stability rows would be lost.
+     - medium
+     - wadosc_rail has its own feedback input port fb, which the top level joins to vreg, and ``railloop`` breaks the loop between those two ports with a large inductor and couples its test signal through a large capacitor.
+     - ``railloop`` under the project rows ``rail_phase_margin`` and ``rail_gain_margin`` at every corner, and the planted fault ``tests/faults/rail_miller_cap.patch`` (the Miller capacitor typed at a tenth of its width), caught by ``rail_phase_margin``.
+   * - DR30
+     - The two 'tool:' rows of ``signoff/pending`` said that signoff refuses a command bench that reads no netlist. In kind models a command bench may list no cell, and the rules bench with no cell met its rows there.
+     - medium
+     - The rules bench and its rows ``tie_distance`` and ``wide_space_margin`` move to ``signoff/wadosc.toml``, and the two 'tool:' rows leave ``signoff/pending``. ``make rules`` stays as a convenience.
+     - Rows ``tie_distance`` and ``wide_space_margin`` in ``signoff/wadosc.toml``.
+   * - DR31
+     - The single ``toggle`` bench took 400 to 590 s of CPU a corner on the CI machine and set CI's wall time.
+     - medium
+     - The cases are split over four benches (``toggle_short_late``, ``toggle_before``, ``toggle_blip_2_5``, ``toggle_blip_3_4``), each with its own undisturbed run, and each run stops at the clk edge that its figures need. Every case, figure and row is kept, the rows that held cases of several benches as one row for each bench (doc/notes/toggle-bench-split.md).
+     - The CPU time of each bench, stated in the README.
+   * - DR32
+     - The end columns of the drawn core had no MIM capacitor, so the capacitor of stage 2 had a neighbour on each side and those of stages 1 and 3 did not.
+     - low
+     - Each end column carries a dummy cap_cmim of the same size with both plates on vss.
+     - DRC and LVS of ``wadosc_core``, and the extracted node capacitance of each ring node.
+   * - DR33
+     - clk's high level dipped for about 0.5 ns in mid high phase, by 87 mV at tt, 57 mV at ss_cold and 153 mV at ff_hot, when the divider's other latch switched, because the output PMOS sourced from the logic rail, which sagged.
+     - low
+     - The output driver has its own header and pull-down (doc/notes/clk-high-level-dip.md).
+     - ``osc`` prints ``clk_dip_mv``, held by the project row ``clk_dip`` (at most 30 mV) at every corner.
