@@ -4,7 +4,7 @@ wadosc start-up, frequency, duty and current
 
 .param vdd=1.2
 vdd vdd 0 {vdd}
-ven enp 0 pwl(0 0 1u 0 1.01u {vdd})
+ven enp 0 pwl(0 0 0.5u 0 0.51u {vdd})
 ren enp en 1k
 cload clk 0 20f
 xdut vdd 0 en clk wadosc
@@ -16,7 +16,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd en clk xdut.q1 xdut.q2 xdut.vreg vdd#branch
-tran 5n 14u
+tran 5n 12.5u
 let vsup = v(vdd)
 let q1 = v(xdut.q1)
 let q2 = v(xdut.q2)
