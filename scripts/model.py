@@ -28,6 +28,10 @@ FIT_ROUNDS = 8
 WINDOW_MARGIN = 0.1
 C_LEVELS = 7
 RAIL_LOW = 0.4
+RAIL_START = ROOT / "benches" / "rail_running.inc"
+
+# ngspice's notes on stderr can land on the same line of the log as an echo
+NUMBER = r"^{name} = ([-+0-9.eE]+)"
 
 
 class BenchError(Exception):
@@ -82,6 +86,7 @@ vdd vdd 0 {{vdd}}
 ven en_b 0 0
 vend en_d 0 0
 {sources}
+.include {RAIL_START}
 xrail vdd 0 en_b vreg vreg good wadosc_rail
 xcore vreg 0 en_b kick p1 p2 p3 q1 q2 q3 wadosc_core
 xbuf vdd 0 en_b en_d kick q1 q2 q3 clk wadosc_buffer
@@ -119,7 +124,7 @@ let vout = v(p1)
 let isrc = -i(vout)
 wrdata kick.txt vout isrc""")
     log = simulate(directory, "sweep", sweep, ["sweep.txt", "kick.txt"])
-    found = re.findall(r"^vreg = (\S+)", log, re.M)
+    found = re.findall(NUMBER.format(name="vreg"), log, re.M)
     if len(found) != 1:
         raise BenchError(f"sweep.log gives {len(found)} values of vreg, 1 is needed")
     rail = float(found[0])
@@ -173,7 +178,7 @@ def node_capacitance(directory, header, netlist, window):
         "wadosc p1 admittance across the tap swing", header, netlist,
         "vkick kick 0 0\nvin p3 0 dc 0 ac 1 180\nvout p1 0 dc 0 ac 1", "\n".join(runs))
     log = simulate(directory, "admittance", deck, [])
-    found = [float(value) for value in re.findall(r"^cnode = (\S+)", log, re.M)]
+    found = [float(value) for value in re.findall(NUMBER.format(name="cnode"), log, re.M)]
     if len(found) != C_LEVELS:
         raise BenchError(f"admittance.log gives {len(found)} values of cnode, {C_LEVELS} are needed")
     if not min(found) > 0:
