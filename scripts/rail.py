@@ -7,11 +7,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import (RAMP_SHARE, MeasureError, SignalError, average, blame, crossings,  # noqa: E402
-                     enable_time, read_table, report, us, window)
+from measure import (RAMP_SHARE, SAME_SUPPLY, MeasureError, SignalError, average, blame,  # noqa: E402
+                     crossings, enable_time, read_table, report, us, window)
 
 SETTLED_SHARE = 0.9
 FINAL_WINDOW = 0.5e-6
+RANGE_LOW = 1.08
+SETTLED_PERIODS = 4
+RUNNING_EDGES = 2
 
 
 # loop gain
@@ -131,6 +134,80 @@ def measure_start(enable_path, powerup_path):
     return figures
 
 
+# brown-out
+
+def clk_edges(t, clk, vsup):
+    # clk is judged against the supply of the moment, which is still ramping when it restarts
+    return crossings(t, clk - vsup / 2)
+
+
+def full_swing_rise(t, clk, vsup, after):
+    times, rising = clk_edges(t, clk, vsup)
+    low = clk - 0.1 * vsup
+    high = clk - 0.9 * vsup
+    for k in np.flatnonzero(rising & (times > after)):
+        since = times[k - 1] if k > 0 else t[0]
+        until = times[k + 1] if k + 1 < times.size else t[-1]
+        _, before = window(t, low, since, times[k])
+        _, during = window(t, high, times[k], until)
+        if before.min() < 0 and during.max() >= 0:
+            return times[k]
+    return None
+
+
+def measure_brownout(path):
+    table = read_table(path)
+    t = table.axis()
+    vsup, clk, kick = (table.column(name) for name in ("vsup", "clk", "kick"))
+    vdd = vsup[0]
+    if not vdd > 0:
+        raise MeasureError(f"{path}: vsup starts at {vdd:.4g} V, a positive supply is needed")
+
+    with blame(path):
+        if abs(vsup[-1] - vdd) > SAME_SUPPLY:
+            raise SignalError(f"vsup ends at {vsup[-1]:.4g} V, not back at its starting {vdd:.4g} V")
+        back_level = RAMP_SHARE * vdd
+        range_level = min(RANGE_LOW, back_level)
+        if vsup.min() >= range_level:
+            raise SignalError(f"vsup never falls below {range_level:.4g} V, so there is no sag")
+
+        levels, rising = crossings(t, vsup, back_level)
+        sag, back = levels[~rising][0], levels[rising][-1]
+        levels, rising = crossings(t, vsup, range_level)
+        in_range = levels[rising][-1]
+        returned = t[np.flatnonzero(vsup < vdd - SAME_SUPPLY)[-1] + 1]
+
+        times, rising = clk_edges(t, clk, vsup)
+        running = np.count_nonzero(rising & (times < sag))
+        if running < RUNNING_EDGES:
+            raise SignalError(f"clk rises {running} times before vsup falls below {back_level:.4g} V "
+                              f"at {us(sag)}, so the macro was not running when the sag began")
+
+        edge = full_swing_rise(t, clk, vsup, back)
+        if edge is None:
+            raise SignalError(f"clk makes no full-swing rise after vsup is back at {back_level:.4g} V "
+                              f"at {us(back)}, so the macro never recovers")
+
+        rises = times[rising & (times > returned)]
+        if rises.size < SETTLED_PERIODS + 1:
+            raise SignalError(f"clk rises {rises.size} times after vsup is back at its value at {us(returned)}, "
+                              f"{SETTLED_PERIODS + 1} are needed")
+        period = float(np.median(np.diff(rises[-SETTLED_PERIODS - 1:])))
+
+        ends = [k for k in np.flatnonzero(rising[:-1]) if times[k + 1] > in_range]
+        if not ends:
+            raise SignalError(f"clk has no whole high pulse that ends after vsup is back at {range_level:.4g} V")
+        shortest = min(times[k + 1] - times[k] for k in ends)
+
+    return {
+        "brownout_kick_min_v": kick.min(),
+        "brownout_period_ns": period * 1e9,
+        "brownout_shortest_high_ns": shortest * 1e9,
+        "brownout_shortest_high_pct": shortest / period * 100,
+        "brownout_clk_back_us": (edge - back) * 1e6,
+    }
+
+
 # command line
 
 def parse(argv):
@@ -141,6 +218,8 @@ def parse(argv):
     start = commands.add_parser("start", help="time until good, vreg and the reference current are up")
     start.add_argument("enable_file")
     start.add_argument("powerup_file")
+    brownout = commands.add_parser("brownout", help="kick node, clk pulses and restart around a supply sag")
+    brownout.add_argument("file")
     return parser.parse_args(argv)
 
 
@@ -149,6 +228,8 @@ def main(argv=None):
     try:
         if args.command == "loop":
             figures = measure_loop(args.file)
+        elif args.command == "brownout":
+            figures = measure_brownout(args.file)
         else:
             figures = measure_start(args.enable_file, args.powerup_file)
     except MeasureError as error:
