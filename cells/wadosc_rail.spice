@@ -48,8 +48,8 @@ xm25 stack2 stack2 vss vss sg13_lv_nmos w=1.15u l=24u ad=0.391p as=0.391p pd=2.9
 * stack charging
 xm26 charging pbias supply vdd sg13_lv_pmos w=0.3u l=6u ad=0.102p as=0.102p pd=1.28u ps=1.28u   ; 0.2 of xm22
 xm27 charging stack2 vss vss sg13_lv_nmos w=0.4u l=24u ad=0.136p as=0.136p pd=1.48u ps=1.48u   ; 0.35 of xm25
-xm28 charged charging vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm29 charged charging supply vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm28 charged charging n6 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm29 charged charging n7 vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xm30 ref pbias extra vdd sg13_lv_pmos w=1.5u l=6u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xm31 extra charged supply vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * the stack charges in several us on the reference current alone, so xm30 doubles
@@ -97,10 +97,22 @@ xm57 level_b level vdd vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.2
 * flag
 xm58 good en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xm59 good level_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm60 good charging vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm60 good waiting vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xm61 good level_b n4 vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm62 n4 charging n5 vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm62 n4 waiting n5 vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xm63 n5 en_b vdd vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* charging detector hysteresis
+xm64 n6 charging vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm65 n7 charging supply vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm66 n6 charged supply vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm67 n7 charged vss vdd sg13_lv_pmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm68 waiting charged vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm69 waiting charged supply vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* xm28 and xm29 with xm64 to xm67 form a schmitt trigger, so charged and good do not
+* chatter while the slow charging node crosses back in a sag. The feedback devices
+* are long to keep the window near 0.23 V at tt, which delays good at enable by up
+* to 0.1 us.
 
 * wiring
 xw1 on vss cparasitic c=1f
@@ -131,5 +143,6 @@ xw25 detect vss cparasitic c=1f
 xw26 level vss cparasitic c=1f
 xw27 hold vss cparasitic c=1f
 xw28 level_b vss cparasitic c=1f
+xw29 waiting vss cparasitic c=1f
 
 .ends
