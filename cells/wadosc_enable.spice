@@ -62,8 +62,17 @@ xm38 expired expired_n vdd vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd
 * en_b driver, about 50 fF of header gates and wire
 xm39 run run_n vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xm40 run run_n vdd vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm41 en_b run vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xm41 en_b run n10 vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xm51 n10 delay1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm52 n10 en_d_low vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xm42 en_b run vdd vdd sg13_lv_pmos w=1.2u l=0.3u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+* en_b falls only while en_d is low or delay1 is high, so an en_b pulse of a few ns
+* lasts until en_d has fallen. A blip of 2 ns let en_d finish its fall with the kick
+* reset already off, and the kick node went to -0.2 V.
+
+* en_d fallen
+xm53 en_d_low en_d vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm54 en_d_low en_d vdd vdd sg13_lv_pmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; slow, so en_d is near vss before en_b falls
 
 * en_d rises a few ns after en_b falls once good is high, and falls at once when
 * en_b rises or good falls
@@ -93,5 +102,6 @@ xw11 expired vss cparasitic c=1f
 xw12 run vss cparasitic c=1f
 xw13 delay1 vss cparasitic c=1f
 xw14 delay2 vss cparasitic c=1f
+xw15 en_d_low vss cparasitic c=1f
 
 .ends
