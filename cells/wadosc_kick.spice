@@ -22,7 +22,7 @@ xm6 hold en_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.
 * so the reset on en_b alone left the kick node at -0.47 to -0.57 V. The hold keeps
 * it at vss from the end of each kick, because xm5 lets hold rise only once the kick
 * node is below about 0.3 V, and xm6 clears hold on every rise of en_b. After en_d
-* falls with good, hold is below 0.1 V within 0.7 us, so the next kick is whole.
+* falls with good, hold is below 0.1 V within 0.75 us, so the next kick is whole.
 
 * wiring
 xw1 kick vss cparasitic c=2f
