@@ -212,6 +212,14 @@ def first_edge(t, clk, q1, q2, vdd, after):
     raise SignalError(f"clk makes no full-swing rise after q1 and q2 cross at {us(taps[0])}")
 
 
+def first_period(t, clk, vdd, edge):
+    times, rising = crossings(t, clk, vdd / 2)
+    later = times[rising & (times > edge)]
+    if not later.size:
+        raise SignalError(f"clk never rises again after its first full-swing edge at {us(edge)}")
+    return later[0] - edge
+
+
 def high_dip(t, clk, vsup, vdd, start, stop):
     # the edges themselves are left out, so only the level that clk holds counts
     times, rising = crossings(t, clk, vdd / 2)
@@ -255,6 +263,10 @@ def measure_osc(path):
         enable = enable_time(t, en, vdd)
         start, stop, frequency, duty = cycles(t, clk, vdd, enable, " after enable")
         edge = first_edge(t, clk, q1, q2, vdd, enable)
+        if edge >= start:
+            raise SignalError(f"the first full-swing clk edge at {us(edge)} is among the cycles measured from "
+                              f"{us(start)}, so there is no settled period to compare it with")
+        period = first_period(t, clk, vdd, edge)
         current = average(t, idd, start, stop)
         if not current > 0:
             raise SignalError(
@@ -267,6 +279,7 @@ def measure_osc(path):
         "freq_mhz": frequency / 1e6,
         "duty_pct": 100 * duty,
         "first_edge_us": (edge - enable) * 1e6,
+        "first_period_pct": (period * frequency - 1) * 100,
         "idd_run_ua": current * 1e6,
         "amplitude_mv": (swing.max() - swing.min()) * 1e3,
         "clk_dip_mv": dip * 1e3,
@@ -613,7 +626,7 @@ def report(figures):
 def parse(argv):
     parser = argparse.ArgumentParser(prog="measure.py", description="Figures from the wadosc bench data.")
     commands = parser.add_subparsers(dest="command", required=True)
-    osc = commands.add_parser("osc", help="frequency, duty, first edge, running current, tap amplitude, clk high-level dip")
+    osc = commands.add_parser("osc", help="frequency, duty, first edge and period, running current, tap amplitude, clk high-level dip")
     osc.add_argument("file")
     push = commands.add_parser("push", help="frequency pushing from three runs at different supplies")
     push.add_argument("files", nargs="+")

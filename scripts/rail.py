@@ -12,6 +12,8 @@ from measure import (RAMP_SHARE, MeasureError, SignalError, average, blame, cros
 
 SETTLED_SHARE = 0.9
 FINAL_WINDOW = 0.5e-6
+BAND = 0.02
+HELD_SHARE = 0.5
 
 
 # loop gain
@@ -88,6 +90,21 @@ def final_value(t, signal, name):
     return value
 
 
+def band_time(t, vreg, final, start):
+    # vreg counts as settled from its last step into the band, and it must stay
+    # inside from before the final window to the end
+    outside = np.flatnonzero(np.abs(vreg - final) > BAND * final)
+    if not outside.size:
+        return 0.0
+    k = outside[-1]
+    if k + 1 == t.size or t[k + 1] > t[-1] - FINAL_WINDOW:
+        raise SignalError(f"vreg is still outside {BAND:.0%} of its final {final:.4g} V at {us(t[k])}, "
+                          f"inside the final window, so it never settled")
+    edge = final * (1 + BAND if vreg[k] > final else 1 - BAND)
+    share = (vreg[k] - edge) / (vreg[k] - vreg[k + 1])
+    return max(t[k] + share * (t[k + 1] - t[k]) - start, 0.0)
+
+
 def ripple(t, signal):
     # plain peak to peak, so what is left of the settling counts as ripple too
     _, values = window(t, signal, t[-1] - FINAL_WINDOW, t[-1])
@@ -95,40 +112,79 @@ def ripple(t, signal):
 
 
 def start_times(t, vdd, start, good, vreg, sense):
+    final = final_value(t, vreg, "vreg")
+    flag = settle_time(t, good, vdd / 2, start, "good")
+    _, after = window(t, vreg, start, t[-1])
     return {
-        "good": settle_time(t, good, vdd / 2, start, "good"),
-        "vreg": settle_time(t, vreg, SETTLED_SHARE * final_value(t, vreg, "vreg"), start, "vreg"),
+        "good": max(flag, band_time(t, vreg, final, start)),
+        "overshoot": after.max() - final,
+        "vreg": settle_time(t, vreg, SETTLED_SHARE * final, start, "vreg"),
         "ref": settle_time(t, sense, SETTLED_SHARE * final_value(t, sense, "sense"), start, "sense"),
     }
 
 
-def measure_start(enable_path, powerup_path):
-    figures = {}
+def figures_of(prefix, times):
+    return {
+        f"{prefix}_good_us": times["good"] * 1e6,
+        f"{prefix}_overshoot_mv": times["overshoot"] * 1e3,
+        f"{prefix}_vreg_us": times["vreg"] * 1e6,
+        f"{prefix}_ref_us": times["ref"] * 1e6,
+    }
 
-    table = read_table(enable_path)
+
+def measure_enable(path):
+    table = read_table(path)
     t = table.axis()
     vdd = table.supply()
     en, good, vreg, sense = (table.column(name) for name in ("en", "good", "vreg", "sense"))
-    with blame(enable_path):
+    with blame(path):
         start = enable_time(t, en, vdd)
         times = start_times(t, vdd, start, good, vreg, sense)
-    figures.update({f"enable_{name}_us": value * 1e6 for name, value in times.items()})
-    figures["ripple_mv"] = ripple(t, vreg) * 1e3
+    return {**figures_of("enable", times), "ripple_mv": ripple(t, vreg) * 1e3}
 
-    table = read_table(powerup_path)
+
+def measure_powerup(path):
+    table = read_table(path)
     t = table.axis()
     vsup, good, vreg, sense = (table.column(name) for name in ("vsup", "good", "vreg", "sense"))
     vdd = vsup[-1]
     if not vdd > 0:
-        raise MeasureError(f"{powerup_path}: vsup ends at {vdd:.4g} V, a positive supply is needed")
-    with blame(powerup_path):
+        raise MeasureError(f"{path}: vsup ends at {vdd:.4g} V, a positive supply is needed")
+    with blame(path):
         if vsup[0] >= RAMP_SHARE * vdd:
             raise SignalError(f"vsup starts at {vsup[0]:.4g} V, already at {RAMP_SHARE:.0%} of its final {vdd:.4g} V")
         levels, rising = crossings(t, vsup, RAMP_SHARE * vdd)
         start = levels[rising][0]
         times = start_times(t, vdd, start, good, vreg, sense)
-    figures.update({f"powerup_{name}_us": value * 1e6 for name, value in times.items()})
-    return figures
+        if times["good"] == 0:
+            raise SignalError(f"good and vreg had both settled before vsup reached {RAMP_SHARE:.0%} at {us(start)}, "
+                              "so the ramp leaves nothing to measure")
+    return figures_of("powerup", times)
+
+
+def measure_zero(path):
+    table = read_table(path)
+    t = table.axis()
+    vdd = table.supply()
+    release, good, vreg, sense = (table.column(name) for name in ("release", "good", "vreg", "sense"))
+    with blame(path):
+        held = release[0]
+        if not held > vdd / 2:
+            raise SignalError(f"release starts at {held:.4g} V, so the reference was never held")
+        times, rising = crossings(t, release, held / 2)
+        if not times.size or rising[0]:
+            raise SignalError("release never falls, so the reference is never let go")
+        start = times[0]
+        alive = np.interp(start, t, sense) / final_value(t, sense, "sense")
+        if alive > HELD_SHARE:
+            raise SignalError(f"sense is at {alive:.0%} of its final value when the reference is let go at "
+                              f"{us(start)}, so it was not held at zero current")
+        times = start_times(t, vdd, start, good, vreg, sense)
+    return {"zero_good_us": times["good"] * 1e6, "zero_overshoot_mv": times["overshoot"] * 1e3}
+
+
+def measure_start(enable_path, powerup_path, zero_path):
+    return {**measure_enable(enable_path), **measure_powerup(powerup_path), **measure_zero(zero_path)}
 
 
 # command line
@@ -138,9 +194,10 @@ def parse(argv):
     commands = parser.add_subparsers(dest="command", required=True)
     loop = commands.add_parser("loop", help="phase and gain margin of the rail loop")
     loop.add_argument("file")
-    start = commands.add_parser("start", help="time until good, vreg and the reference current are up")
+    start = commands.add_parser("start", help="time until good is up and vreg has settled, and the overshoot")
     start.add_argument("enable_file")
     start.add_argument("powerup_file")
+    start.add_argument("zero_file")
     return parser.parse_args(argv)
 
 
@@ -150,7 +207,7 @@ def main(argv=None):
         if args.command == "loop":
             figures = measure_loop(args.file)
         else:
-            figures = measure_start(args.enable_file, args.powerup_file)
+            figures = measure_start(args.enable_file, args.powerup_file, args.zero_file)
     except MeasureError as error:
         print(error, file=sys.stderr)
         return 1

@@ -103,6 +103,7 @@ def test_osc_known_answers(tmp_path, capsys):
     assert result["freq_mhz"] == pytest.approx(1 / 1.0027, rel=1e-5)
     assert result["duty_pct"] == pytest.approx(30.0, abs=0.01)
     assert result["first_edge_us"] == pytest.approx((TRAIN - ENABLE) / US, abs=1e-4)
+    assert result["first_period_pct"] == pytest.approx(0.0, abs=1e-3)
     assert result["idd_run_ua"] == pytest.approx(5.0, rel=1e-4)
     assert result["amplitude_mv"] == pytest.approx(200.0, abs=0.05)
     assert result["clk_dip_mv"] == pytest.approx(0.0, abs=1e-6)
@@ -133,6 +134,17 @@ def test_osc_first_edge(tmp_path, capsys, startup, edge):
     code, out, err = run(capsys, "osc", osc_file(tmp_path / "osc.txt", startup=startup))
     assert code == 0, err
     assert figures(out)["first_edge_us"] == pytest.approx((edge - ENABLE) / US, abs=1e-4)
+
+
+@pytest.mark.parametrize("share", [0.97, 1.025], ids=["short", "long"])
+def test_osc_first_period(tmp_path, capsys, share):
+    # one full pulse ahead of the train makes the first period that share of the others
+    early = TRAIN - share * PERIOD
+    code, out, err = run(capsys, "osc", osc_file(tmp_path / "osc.txt", startup=pulse(early, early + 0.3 * PERIOD)))
+    assert code == 0, err
+    result = figures(out)
+    assert result["first_edge_us"] == pytest.approx((early - ENABLE) / US, abs=1e-4)
+    assert result["first_period_pct"] == pytest.approx((share - 1) * 100, abs=0.01)
 
 
 def test_osc_duty_not_swapped(tmp_path, capsys):
@@ -480,6 +492,10 @@ def missing_column(tmp_path):
     return ["osc", osc_file(tmp_path / "osc.txt", drop="q2")]
 
 
+def first_edge_measured(tmp_path):
+    return ["osc", osc_file(tmp_path / "osc.txt", cycles=6)]
+
+
 def few_edges(tmp_path):
     return ["osc", osc_file(tmp_path / "osc.txt", cycles=3)]
 
@@ -576,6 +592,7 @@ def equal_supplies(tmp_path):
     (lambda tmp_path: ["osc", CASES / "truncated.txt"], "truncated.txt line 5: 4 values where the header names 7"),
     (missing_column, "osc.txt: no column 'q2'"),
     (few_edges, "osc.txt: clk has 3 rising edges after enable, 6 are needed"),
+    (first_edge_measured, "osc.txt: the first full-swing clk edge at 2.5 us is among the cycles measured from 2.5 us"),
     (no_enable, "osc.txt: en never rises through vdd/2"),
     (returned_current, "osc.txt: idd averages -5 uA while running"),
     (lambda tmp_path: ["osc", osc_file(tmp_path / "osc.txt", drop="vsup")], "osc.txt: no column 'vsup'"),
@@ -603,7 +620,7 @@ def equal_supplies(tmp_path):
     (lambda tmp_path: ["ring", ring_file(tmp_path / "ring.txt", frequency=0.4e6)],
      "ring.txt: p1 has 4 rising crossings in the second half of the run, 6 are needed"),
     (lambda tmp_path: ["ring", write(tmp_path / "ring.txt", time=[0, 1e-6], p2=[0, 1])], "ring.txt: no column 'p1'"),
-], ids=["missing", "empty", "header only", "garbled", "truncated", "no column", "few edges", "no enable",
+], ids=["missing", "empty", "header only", "garbled", "truncated", "no column", "few edges", "first edge measured", "no enable",
         "returned current", "no supply", "short high", "knee never falls", "knee sign", "few tap crossings", "en_b drops", "disable missed",
         "blip missed", "blip off the fall", "blip without kick", "blip too long", "plan garbled",
         "plan missing", "no directory", "powerup no ramp", "powerup no full swing",

@@ -121,91 +121,171 @@ def test_loop_worst_phase_crossing(tmp_path, capsys, first, second):
 # start-up
 
 EN_RISE = 0.1 * US
-GOOD_RISE = 0.9 * US
+ENABLE = EN_RISE + 1e-9
 VREG_LEVEL = 0.8
-RAMP_STOP = 10 * US
+PEAK = 0.1
+TAU = 0.2 * US
+PEAK_TIME = 0.5 * US
+SETTLED = PEAK_TIME + TAU * np.log(PEAK / 0.02)
+RAMP_STOP = 1 * US
 
 
 def ramp(t, start, stop, low, high):
     return np.interp(t, [start, stop], [low, high])
 
 
-def enable_file(path, good=None, en=None, ripple=0.004):
+def step(t, time, low=0.0, high=VDD):
+    return ramp(t, time, time + 2e-9, low, high)
+
+
+def overshoot(t, start, peak_time=PEAK_TIME, peak=PEAK, tau=TAU):
+    # a ramp to the peak, then an exponential return to the level
+    rise = ramp(t, start, peak_time, 0, VREG_LEVEL * (1 + peak))
+    decay = VREG_LEVEL * (1 + peak * np.exp(-(t - peak_time) / tau))
+    return np.where(t < peak_time, rise, decay)
+
+
+def enable_file(path, good_rise=1.2 * US, en=None, vreg=None, ripple=0.004):
     t = np.linspace(0, 3.4 * US, 6801)
-    en = ramp(t, EN_RISE, EN_RISE + 10e-9, 0, VDD) if en is None else en(t)
-    good = ramp(t, GOOD_RISE, GOOD_RISE + 2e-9, 0, VDD) if good is None else good(t)
-    vreg = ramp(t, 0.3 * US, 0.7 * US, 0, VREG_LEVEL) + ripple / 2 * np.sin(2 * np.pi * 6e6 * t) * (t > 2 * US)
+    en = step(t, EN_RISE) if en is None else en(t)
+    vreg = overshoot(t, 0.3 * US) if vreg is None else vreg(t)
+    vreg = vreg + ripple / 2 * np.sin(2 * np.pi * 6e6 * t) * (t > 2 * US)
     sense = ramp(t, 0.15 * US, 0.35 * US, 0, 0.09)
-    return write(path, time=t, vsup=np.full_like(t, VDD), en=en, good=good, vreg=vreg, sense=sense)
+    return write(path, time=t, vsup=np.full_like(t, VDD), en=en, good=step(t, good_rise), vreg=vreg, sense=sense)
 
 
-def powerup_file(path, good_rise=10.5 * US, start=0.0):
-    t = np.linspace(0, 12.3 * US, 12301)
-    vsup = ramp(t, 0, RAMP_STOP, start, VDD)
-    good = np.minimum(vsup, ramp(t, good_rise, good_rise + 2e-9, 0, VDD))
-    vreg = np.minimum(vsup, ramp(t, 7 * US, 8 * US, 0, VREG_LEVEL))
-    sense = ramp(t, 6 * US, 7 * US, 0, 0.09)
+def powerup_file(path, good_rise=1.1 * US, ramp_stop=RAMP_STOP, stop=5 * US, settle=1.2 * US, vstart=0.0):
+    t = np.linspace(0, stop, int(stop / 0.5e-9) + 1)
+    vsup = ramp(t, 0, ramp_stop, vstart, VDD)
+    good = np.minimum(vsup, step(t, good_rise))
+    vreg = overshoot(t, settle - 0.3 * US, peak_time=settle)
+    sense = ramp(t, settle - 0.5 * US, settle - 0.3 * US, 0, 0.09)
     return write(path, time=t, vsup=vsup, en=vsup, good=good, vreg=vreg, sense=sense)
 
 
-def start_run(capsys, tmp_path, **options):
-    return run(capsys, "start", enable_file(tmp_path / "enable.txt", **options),
-               powerup_file(tmp_path / "powerup.txt"))
+def zero_file(path, good_rise=1.5 * US, release=None, sense_start=0.4 * US, drop=None):
+    t = np.linspace(0, 4 * US, 8001)
+    release = ramp(t, 0.1 * US, 0.11 * US, VDD, 0) if release is None else release(t)
+    sense = ramp(t, sense_start, sense_start + 0.2 * US, 0, 0.09)
+    vreg = overshoot(t, 0.6 * US, peak_time=1.0 * US, peak=0.05)
+    columns = dict(time=t, vsup=np.full_like(t, VDD), en=np.full_like(t, VDD), release=release,
+                   good=step(t, good_rise), vreg=vreg, sense=sense)
+    columns.pop(drop, None)
+    return write(path, **columns)
+
+
+def start_run(capsys, tmp_path, enable=None, powerup=None, zero=None):
+    return run(capsys, "start", enable or enable_file(tmp_path / "enable.txt"),
+               powerup or powerup_file(tmp_path / "powerup.txt"), zero or zero_file(tmp_path / "zero.txt"))
 
 
 def test_start_known_answers(tmp_path, capsys):
     code, out, err = start_run(capsys, tmp_path)
     assert code == 0, err
     result = figures(out)
-    enable = EN_RISE + 5e-9
-    assert result["enable_good_us"] == pytest.approx((GOOD_RISE + 1e-9 - enable) / US, abs=1e-3)
-    assert result["enable_vreg_us"] == pytest.approx((0.66 * US - enable) / US, abs=1e-3)
-    assert result["enable_ref_us"] == pytest.approx((0.33 * US - enable) / US, abs=1e-3)
+    # good rises at 1.2 us, after vreg has come back into the band
+    assert result["enable_good_us"] == pytest.approx((1.2 * US + 1e-9 - ENABLE) / US, abs=1e-3)
+    assert result["enable_overshoot_mv"] == pytest.approx(PEAK * VREG_LEVEL * 1e3, abs=0.1)
+    assert result["enable_vreg_us"] == pytest.approx((0.3 * US + 0.2 * US * 0.9 / 1.1 - ENABLE) / US, abs=1e-3)
+    assert result["enable_ref_us"] == pytest.approx((0.33 * US - ENABLE) / US, abs=1e-3)
     assert result["ripple_mv"] == pytest.approx(4.0, abs=0.05)
-    # vdd reaches 90% at 9 us, vreg and the reference were up by then
-    assert result["powerup_good_us"] == pytest.approx(1.5 + 1e-3, abs=1e-3)
-    assert result["powerup_vreg_us"] == 0
-    assert result["powerup_ref_us"] == 0
+    # vdd reaches 90% at 0.9 us, good rises at 1.1 us and vreg is back in the band later
+    powerup_settled = 1.2 * US + TAU * np.log(PEAK / 0.02)
+    assert result["powerup_good_us"] == pytest.approx((powerup_settled - 0.9 * US) / US, abs=1e-3)
+    assert result["powerup_overshoot_mv"] == pytest.approx(PEAK * VREG_LEVEL * 1e3, abs=0.1)
+    assert result["zero_good_us"] == pytest.approx((1.5 * US + 1e-9 - 0.105 * US) / US, abs=1e-3)
+    assert result["zero_overshoot_mv"] == pytest.approx(0.05 * VREG_LEVEL * 1e3, abs=0.1)
 
 
-@pytest.mark.parametrize("order", ["short first", "long first"])
-def test_start_last_rise_of_good(tmp_path, capsys, order):
-    # good rises, drops and rises again, and only the last rise counts
-    edges = [0.5 * US, 0.6 * US, 1.2 * US] if order == "short first" else [0.5 * US, 1.1 * US, 1.2 * US]
-    times = [0, edges[0], edges[0] + 1e-9, edges[1], edges[1] + 1e-9, edges[2], edges[2] + 1e-9, 3.4 * US]
-    levels = [0, 0, VDD, VDD, 0, 0, VDD, VDD]
-    code, out, err = start_run(capsys, tmp_path, good=lambda t: np.interp(t, times, levels))
+@pytest.mark.parametrize("good_rise, later", [(0.6 * US, SETTLED), (1.2 * US, 1.2 * US + 1e-9)],
+                         ids=["good first", "vreg first"])
+def test_start_later_of_good_and_vreg(tmp_path, capsys, good_rise, later):
+    code, out, err = start_run(capsys, tmp_path, enable=enable_file(tmp_path / "enable.txt", good_rise=good_rise))
     assert code == 0, err
-    assert figures(out)["enable_good_us"] == pytest.approx((1.2 * US + 0.5e-9 - EN_RISE - 5e-9) / US, abs=1e-3)
+    assert figures(out)["enable_good_us"] == pytest.approx((later - ENABLE) / US, abs=1e-3)
+
+
+def test_start_settles_from_below(tmp_path, capsys):
+    # vreg comes up without overshoot and enters the band on its way up
+    vreg = lambda t: VREG_LEVEL * (1 - np.exp(-np.maximum(t - 0.3 * US, 0) / TAU))  # noqa: E731
+    code, out, err = start_run(capsys, tmp_path,
+                               enable=enable_file(tmp_path / "enable.txt", good_rise=0.5 * US, vreg=vreg, ripple=0))
+    assert code == 0, err
+    result = figures(out)
+    assert result["enable_good_us"] == pytest.approx((0.3 * US + TAU * np.log(50) - ENABLE) / US, abs=1e-3)
+    assert result["enable_overshoot_mv"] == pytest.approx(0, abs=0.01)
+
+
+def test_start_last_rise_of_good(tmp_path, capsys):
+    # good rises, drops and rises again, and only the last rise counts
+    times = [0, 0.5 * US, 0.5 * US + 1e-9, 1.1 * US, 1.1 * US + 1e-9, 1.3 * US, 1.3 * US + 1e-9, 3.4 * US]
+    levels = [0, 0, VDD, VDD, 0, 0, VDD, VDD]
+    path = enable_file(tmp_path / "enable.txt", en=lambda t: step(t, EN_RISE))
+    table = np.loadtxt(path, skiprows=1)
+    table[:, 3] = np.interp(table[:, 0], times, levels)
+    np.savetxt(path, table, fmt="%.10e", delimiter="  ", header=" time  vsup  en  good  vreg  sense", comments="")
+    code, out, err = start_run(capsys, tmp_path, enable=path)
+    assert code == 0, err
+    assert figures(out)["enable_good_us"] == pytest.approx((1.3 * US + 0.5e-9 - ENABLE) / US, abs=1e-3)
+
+
+def vreg_never_settles(tmp_path):
+    # still rising by 5% of its level in the last 0.5 us
+    vreg = lambda t: VREG_LEVEL * (0.5 + 0.1 * t / US)  # noqa: E731
+    return ["start", enable_file(tmp_path / "enable.txt", vreg=vreg), powerup_file(tmp_path / "powerup.txt"),
+            zero_file(tmp_path / "zero.txt")]
 
 
 def good_never_rises(tmp_path):
-    return ["start", enable_file(tmp_path / "enable.txt", good=np.zeros_like),
-            powerup_file(tmp_path / "powerup.txt")]
-
-
-def good_falls_again(tmp_path):
-    return ["start", enable_file(tmp_path / "enable.txt", good=lambda t: VDD * ((t > GOOD_RISE) & (t < 2 * US))),
-            powerup_file(tmp_path / "powerup.txt")]
+    return ["start", enable_file(tmp_path / "enable.txt", good_rise=5 * US), powerup_file(tmp_path / "powerup.txt"),
+            zero_file(tmp_path / "zero.txt")]
 
 
 def en_falls(tmp_path):
     return ["start", enable_file(tmp_path / "enable.txt", en=lambda t: ramp(t, EN_RISE, EN_RISE + 10e-9, VDD, 0)),
-            powerup_file(tmp_path / "powerup.txt")]
+            powerup_file(tmp_path / "powerup.txt"), zero_file(tmp_path / "zero.txt")]
 
 
 def powerup_good_never_rises(tmp_path):
-    return ["start", enable_file(tmp_path / "enable.txt"), powerup_file(tmp_path / "powerup.txt", good_rise=20 * US)]
+    return ["start", enable_file(tmp_path / "enable.txt"), powerup_file(tmp_path / "powerup.txt", good_rise=6 * US),
+            zero_file(tmp_path / "zero.txt")]
 
 
 def powerup_no_ramp(tmp_path):
-    return ["start", enable_file(tmp_path / "enable.txt"), powerup_file(tmp_path / "powerup.txt", start=VDD)]
+    return ["start", enable_file(tmp_path / "enable.txt"), powerup_file(tmp_path / "powerup.txt", vstart=VDD),
+            zero_file(tmp_path / "zero.txt")]
+
+
+def powerup_settled_before(tmp_path):
+    return ["start", enable_file(tmp_path / "enable.txt"),
+            powerup_file(tmp_path / "powerup.txt", ramp_stop=10 * US, stop=12 * US, good_rise=5 * US, settle=3 * US),
+            zero_file(tmp_path / "zero.txt")]
+
+
+def zero_never_released(tmp_path):
+    return ["start", enable_file(tmp_path / "enable.txt"), powerup_file(tmp_path / "powerup.txt"),
+            zero_file(tmp_path / "zero.txt", release=lambda t: np.full_like(t, VDD))]
+
+
+def zero_never_held(tmp_path):
+    return ["start", enable_file(tmp_path / "enable.txt"), powerup_file(tmp_path / "powerup.txt"),
+            zero_file(tmp_path / "zero.txt", release=np.zeros_like)]
+
+
+def zero_not_held(tmp_path):
+    return ["start", enable_file(tmp_path / "enable.txt"), powerup_file(tmp_path / "powerup.txt"),
+            zero_file(tmp_path / "zero.txt", sense_start=-1 * US)]
+
+
+def zero_no_release(tmp_path):
+    return ["start", enable_file(tmp_path / "enable.txt"), powerup_file(tmp_path / "powerup.txt"),
+            zero_file(tmp_path / "zero.txt", drop="release")]
 
 
 def no_sense(tmp_path):
     t = np.linspace(0, 3.4 * US, 101)
     return ["start", write(tmp_path / "enable.txt", time=t, vsup=np.full_like(t, VDD), en=t, good=t, vreg=t),
-            powerup_file(tmp_path / "powerup.txt")]
+            powerup_file(tmp_path / "powerup.txt"), zero_file(tmp_path / "zero.txt")]
 
 
 def positive_feedback(tmp_path):
@@ -232,17 +312,25 @@ def no_imaginary_part(tmp_path):
     (positive_feedback, "a positive gain above 1 is needed"),
     (never_below_one, "the loop gain stays above 1 up to"),
     (phase_stops, "the phase never reaches -180 degrees up to 1e+11 Hz"),
-    (lambda tmp_path: ["start", tmp_path / "none.txt", tmp_path / "none.txt"], "none.txt: no such file"),
-    (lambda tmp_path: ["start", CASES / "garbled.txt", CASES / "garbled.txt"], "garbled.txt line 4: not a number"),
+    (lambda tmp_path: ["start", tmp_path / "none.txt", tmp_path / "none.txt", tmp_path / "none.txt"],
+     "none.txt: no such file"),
+    (lambda tmp_path: ["start", CASES / "garbled.txt", CASES / "garbled.txt", CASES / "garbled.txt"],
+     "garbled.txt line 4: not a number"),
     (no_sense, "enable.txt: no column 'sense'"),
+    (vreg_never_settles, "enable.txt: vreg is still outside 2% of its final"),
     (good_never_rises, "enable.txt: good ends at 0, below 0.6, so it never settled"),
-    (good_falls_again, "enable.txt: good ends at 0, below 0.6, so it never settled"),
     (en_falls, "enable.txt: en never rises through vdd/2"),
     (powerup_good_never_rises, "powerup.txt: good ends at 0, below 0.6, so it never settled"),
     (powerup_no_ramp, "powerup.txt: vsup starts at 1.2 V, already at 90% of its final 1.2 V"),
+    (powerup_settled_before, "powerup.txt: good and vreg had both settled before vsup reached 90%"),
+    (zero_never_released, "zero.txt: release never falls"),
+    (zero_never_held, "zero.txt: release starts at 0 V, so the reference was never held"),
+    (zero_not_held, "zero.txt: sense is at 100% of its final value when the reference is let go"),
+    (zero_no_release, "zero.txt: no column 'release'"),
 ], ids=["missing", "garbled", "no column", "positive feedback", "never below one", "phase stops", "start missing",
-        "start garbled", "no sense", "good never rises", "good falls again", "en falls", "powerup good never rises",
-        "powerup no ramp"])
+        "start garbled", "no sense", "vreg never settles", "good never rises", "en falls", "powerup good never rises",
+        "powerup no ramp", "powerup settled before", "zero never released", "zero never held", "zero not held",
+        "zero no release"])
 def test_failures(tmp_path, capsys, argv, message):
     code, out, err = run(capsys, *argv(tmp_path))
     assert code != 0
