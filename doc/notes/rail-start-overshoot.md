@@ -6,4 +6,6 @@ Runs of the rail alone with a resistive load showed three sources. The doubled c
 
 The extra current now stops on a timer whose current is also a copy of pbias, so the charge it adds is set by xc6 and the ratio of xm30 to xm66 and not by the reference's transient. It is about half of what the stack holds, so the stack comes up from below. xc5 holds pbias near supply while the header turns on. The flag's comparator copies the bottom diode at its own size, which keeps its ratio within a few % over the corners (0.90 to 0.92 with equal devices, against 0.58 to 0.65 with the narrow copy), so it can be set to about two thirds of the stack current.
 
-With the change, vreg peaks 6.9, 23.1 and 12.0 mV above its level after enable, and the first period is within 0.1% at tt (railstart and osc at each corner). A 1 pF capacitor from the pass gate to vdd, tried in a scratch copy, makes the loop itself overshoot (see the change's report), which this change does not address.
+With the change, vreg peaks 6.9, 23.1 and 12.0 mV above its level after enable at tt, ss_cold and ff_hot, and the first clk period is +0.12%, -0.53% and +0.28% off the settled period (railstart and osc at each corner). At ss_cold most of what is left comes from the reference's own start, whose current rises 20% above its final value and takes about 2 us to come back.
+
+A 1 pF capacitor from the pass gate to vdd, tried in a scratch copy, makes the loop itself overshoot while the gate slews. vreg then peaks 49, 91 and 74 mV above its level after enable, and the rows still hold.
