@@ -32,12 +32,12 @@ xm18 cascode pbias supply vdd sg13_lv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68
 
 * start-up
 xc5 supply pbias cap_cmim w=6u l=6u                 ; 55 fF, so pbias starts near supply when the header turns on
-xm64 start vss supply vdd sg13_lv_pmos w=0.15u l=70u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xm65 start start vss vss sg13_lv_nmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm70 start vss supply vdd sg13_lv_pmos w=0.15u l=70u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xm71 start start vss vss sg13_lv_nmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xm19 pbias start vss vss sg13_lv_nmos w=0.6u l=2u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xm20 start nbias vss vss sg13_lv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xm21 start off vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* xm64 feeds start at any time the rail is enabled, and xm19 copies it into pbias
+* xm70 feeds start at any time the rail is enabled, and xm19 copies it into pbias
 * until the reference current through xm20 takes it over, so a reference held at
 * zero current with en high restarts, and the kick ends below the final current.
 * xm19 still adds a few nA at ff_hot, about 10 mV on vreg.
@@ -49,17 +49,17 @@ xm24 stack1 stack1 stack2 vss sg13_lv_nmos w=1.15u l=24u ad=0.391p as=0.391p pd=
 xm25 stack2 stack2 vss vss sg13_lv_nmos w=1.15u l=24u ad=0.391p as=0.391p pd=2.98u ps=2.98u
 
 * stack charging
-xm66 soft pbias supply vdd sg13_lv_pmos w=0.75u l=6u ad=0.255p as=0.255p pd=2.18u ps=2.18u
+xm72 soft pbias supply vdd sg13_lv_pmos w=0.75u l=6u ad=0.255p as=0.255p pd=2.18u ps=2.18u
 xc6 soft vss cap_cmim w=7u l=7u                     ; 74 fF
-xm67 soft off vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm68 soft start vss vss sg13_lv_nmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm69 boosting soft vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm70 boosting soft supply vdd sg13_lv_pmos w=0.15u l=6u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xm71 cutoff boosting vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm72 cutoff boosting supply vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm73 soft off vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm74 soft start vss vss sg13_lv_nmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm75 boosting soft vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm76 boosting soft supply vdd sg13_lv_pmos w=0.15u l=6u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xm77 cutoff boosting vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm78 cutoff boosting supply vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xm30 ref pbias extra vdd sg13_lv_pmos w=0.6u l=6u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xm31 extra cutoff supply vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* xm30 adds charge to the stack until soft reaches the threshold of xm69. Both
+* xm30 adds charge to the stack until soft reaches the threshold of xm75. Both
 * currents are copies of pbias, so the charge is set by xc6 and their ratio, and the
 * reference's own overshoot at enable does not add to it. The charge is about half
 * of what the stack holds, so the stack comes up from below. The timer restarts
@@ -68,19 +68,19 @@ xm31 extra cutoff supply vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1
 * stack charged
 xm26 filling pbias supply vdd sg13_lv_pmos w=1.1u l=6u ad=0.374p as=0.374p pd=2.88u ps=2.88u
 xm27 filling stack2 vss vss sg13_lv_nmos w=1.15u l=24u ad=0.391p as=0.391p pd=2.98u ps=2.98u   ; as xm25, so the ratio holds at every corner
-xm73 filling cutoff supply vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm74 filled filling supply vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm75 filled nbias vss vss sg13_lv_nmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm76 filled boosting vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm77 filling filled n6 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm78 n6 stack2 vss vss sg13_lv_nmos w=0.3u l=24u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm79 charging filled vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm80 charging filled supply vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm79 filling cutoff supply vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm80 filled filling supply vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm81 filled nbias vss vss sg13_lv_nmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm82 filled boosting vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm83 filling filled n8 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm84 n8 stack2 vss vss sg13_lv_nmos w=0.3u l=24u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm85 charging filled vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm86 charging filled supply vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xm28 charged charging vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xm29 charged charging supply vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * charging stays high until the bottom diode carries about two thirds of the stack
 * current. It is also held high while xm30 charges and while the reference is dead,
-* since cutoff and boosting follow start. xm74 trips at supply less a threshold, so
+* since cutoff and boosting follow start. xm80 trips at supply less a threshold, so
 * filling has little to swing.
 
 * amplifier
@@ -148,12 +148,12 @@ xw14 stack2 vss cparasitic c=1f
 xw15 charging vss cparasitic c=1f
 xw16 charged vss cparasitic c=1f
 xw17 extra vss cparasitic c=1f
-xw29 soft vss cparasitic c=1f
-xw30 boosting vss cparasitic c=1f
-xw31 cutoff vss cparasitic c=1f
-xw32 filling vss cparasitic c=1f
-xw33 filled vss cparasitic c=1f
-xw34 n6 vss cparasitic c=1f
+xw30 soft vss cparasitic c=1f
+xw31 boosting vss cparasitic c=1f
+xw32 cutoff vss cparasitic c=1f
+xw33 filling vss cparasitic c=1f
+xw34 filled vss cparasitic c=1f
+xw35 n8 vss cparasitic c=1f
 xw18 tail vss cparasitic c=1f
 xw19 sink vss cparasitic c=1f
 xw20 boost vss cparasitic c=1f

@@ -4,6 +4,6 @@ With en high and the reference's nodes set to zero current by .ic without uic (n
 
 The start-up device fired only on a rise of run. The level detector's pull-downs and the charging comparator are both copies of the reference current, so with no current level floated high, charging floated low, and good rose.
 
-The start-up now feeds start from a long pmos (xm64) whenever the rail is enabled, and xm20 takes that current over once the reference carries about a sixteenth of it. While start is high, the stack timer is held at zero, cutoff stays low, and filling and filled are forced to their charging states, so good stays low until the reference runs.
+The start-up now feeds start from a long pmos (xm70) whenever the rail is enabled, and xm20 takes that current over once the reference carries about a sixteenth of it. While start is high, the stack timer is held at zero, cutoff stays low, and filling and filled are forced to their charging states, so good stays low until the reference runs.
 
 ngspice holds .ic nodes during the operating point and lets them go in the transient (Ngspice User's Manual, section .IC: Set Initial Conditions). With the new start-up, gmin and source stepping failed on that operating point and the transient operating point that follows does not honour .ic, so the run began from the running state. railstart therefore holds nbias and cascode at vss and pbias at supply through switches of 1 kOhm and lets them go at 0.1 us, and its script fails the run if sense is above half its final value at the release. At ff_hot the held reference still carries about 20% of its current through the leakage of xm15.
