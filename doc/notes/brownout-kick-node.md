@@ -18,4 +18,4 @@ The ring kept running at 0.6 V in these runs, but good fell, so the divider was 
 
 Holding good for each enable and clearing it only on a rise of en_b was also considered. It leaves the first step of the dip in place, and a rail that drops would restart with the divider free and without a kick. A second reset driven from the enable block needs a new net between the two blocks and also leaves the first step.
 
-The charging detector's output is a schmitt trigger, so that good cannot chatter while the slow charging node crosses back. In a DC run of the stage alone, charged falls at a charging level of 0.75 V and rises at 0.52 V at tt (0.76 and 0.44 V at ss_cold, 0.71 and 0.55 V at ff_hot). good made one fall and one rise in every sag run that saved it, with and without the trigger, and the trigger delays good at enable by up to 0.1 us.
+The first repair put a schmitt trigger on the charging detector's output, so that good could not chatter while the slow charging node crossed back. The start-up change of `rail-start-overshoot.md` removed it. The detector now has its own hysteresis: once filled rises, xm83 adds the current of xm84, a mirror of the stack's bottom diode, to the pull-down of filling, so filled falls only when the stack current drops well below the level at which it rose. good made one fall and one rise in every sag run that saved it, with and without the trigger.
