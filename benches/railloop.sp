@@ -1,4 +1,4 @@
-wadosc ring rail loop gain with the ring at its dc point
+wadosc ring rail loop gain and supply rejection with the ring at its dc point
 
 .include ../cells/wadosc.spice
 
@@ -57,6 +57,17 @@ ac dec 20 10 100g
 let gain = -v(vreg)/v(fb)
 let gain_re = real(gain)
 let gain_im = imag(gain)
-wrdata railloop.txt gain_re gain_im
+set loop = $curplot
+
+* the same sweep driven from vdd, with fb held at its dc level through cbreak, so
+* v(vreg) is the supply's path to vreg with the loop open at a gate
+alter vtest acmag=0
+alter vdd acmag=1
+ac dec 20 10 100g
+let supply_re = real(v(vreg))
+let supply_im = imag(v(vreg))
+let gain_re = {$loop}.gain_re
+let gain_im = {$loop}.gain_im
+wrdata railloop.txt gain_re gain_im supply_re supply_im
 .endc
 .end

@@ -17,6 +17,9 @@ SETTLED_PERIODS = 4
 RUNNING_EDGES = 2
 BAND = 0.02
 HELD_SHARE = 0.5
+REJECTION_LOW = 10e3
+REJECTION_HIGH = 10e6
+REJECTION_SPOT = 1e6
 
 
 # loop gain
@@ -57,14 +60,46 @@ def loop_margins(frequency, gain):
     }
 
 
-def measure_loop(path):
+def closed_loop(gain, supply):
+    # exact here, because the loop is opened at a gate, which draws no current from vreg
+    return supply / (1 + gain)
+
+
+def rejection_db(gain, supply):
+    transfer = np.abs(closed_loop(gain, supply))
+    if not np.all(transfer > 0):
+        raise SignalError("vreg does not follow vdd at some frequency, so the supply was never driven")
+    return -20 * np.log10(transfer)
+
+
+def supply_rejection(frequency, gain, supply):
+    if frequency[0] > REJECTION_LOW or frequency[-1] < REJECTION_HIGH:
+        raise SignalError(f"the sweep covers {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, and "
+                          f"{REJECTION_LOW:.4g} to {REJECTION_HIGH:.4g} Hz is needed")
+    rejection = rejection_db(gain, supply)
+    position = np.log10(frequency)
+    _, band = window(position, rejection, np.log10(REJECTION_LOW), np.log10(REJECTION_HIGH))
+    return {
+        "rejection_dc_db": rejection[0],
+        "rejection_1mhz_db": np.interp(np.log10(REJECTION_SPOT), position, rejection),
+        "rejection_worst_db": band.min(),
+    }
+
+
+def read_loop(path):
     table = read_table(path)
     frequency = table.axis("frequency", strict=True)
     gain = table.column("gain_re") + 1j * table.column("gain_im")
+    supply = table.column("supply_re") + 1j * table.column("supply_im")
     if not frequency[0] > 0:
         raise MeasureError(f"{path}: frequency starts at {frequency[0]:.4g} Hz, a positive frequency is needed")
+    return frequency, gain, supply
+
+
+def measure_loop(path):
+    frequency, gain, supply = read_loop(path)
     with blame(path):
-        return loop_margins(frequency, gain)
+        return {**loop_margins(frequency, gain), **supply_rejection(frequency, gain, supply)}
 
 
 # start-up
@@ -269,7 +304,7 @@ def measure_brownout(path):
 def parse(argv):
     parser = argparse.ArgumentParser(prog="rail.py", description="Figures of the ring rail benches.")
     commands = parser.add_subparsers(dest="command", required=True)
-    loop = commands.add_parser("loop", help="phase and gain margin of the rail loop")
+    loop = commands.add_parser("loop", help="phase and gain margin of the rail loop, and its supply rejection")
     loop.add_argument("file")
     start = commands.add_parser("start", help="time until good is up and vreg has settled, and the overshoot")
     start.add_argument("enable_file")

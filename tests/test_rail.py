@@ -37,6 +37,7 @@ def figures(out):
 FREQUENCY = np.logspace(1, 11, 201)
 POLES = (3e3, 2e6, 20e6)
 DC_GAIN = 300.0
+SUPPLY_GAIN = 3.5
 
 
 def three_poles(frequency, gain=DC_GAIN):
@@ -62,8 +63,10 @@ def three_pole_margins():
     return unity, 180 + phase(unity), -20 * np.log10(abs(three_poles(turn)))
 
 
-def loop_file(path, gain, frequency=FREQUENCY):
-    return write(path, frequency=frequency, gain_re=gain.real, gain_im=gain.imag)
+def loop_file(path, gain, frequency=FREQUENCY, supply=None):
+    supply = np.full(frequency.shape, SUPPLY_GAIN, complex) if supply is None else supply
+    return write(path, frequency=frequency, gain_re=gain.real, gain_im=gain.imag,
+                 supply_re=supply.real, supply_im=supply.imag)
 
 
 def shaped(points_db, points_deg, frequency=FREQUENCY):
@@ -116,6 +119,59 @@ def test_loop_worst_phase_crossing(tmp_path, capsys, first, second):
     code, out, err = run(capsys, "loop", loop_file(tmp_path / "loop.txt", gain))
     assert code == 0, err
     assert figures(out)["gm_db"] == pytest.approx(-max(first, second), abs=0.01)
+
+
+# supply rejection
+
+FINE = np.logspace(1, 11, 2001)
+
+
+def rejection(frequency, gain=DC_GAIN):
+    return -20 * np.log10(SUPPLY_GAIN / np.abs(1 + three_poles(frequency, gain)))
+
+
+def test_rejection_known_answer(tmp_path, capsys):
+    code, out, err = run(capsys, "loop", loop_file(tmp_path / "loop.txt", three_poles(FINE), FINE))
+    assert code == 0, err
+    result = figures(out)
+    band = np.logspace(4, 7, 30001)
+    assert result["rejection_dc_db"] == pytest.approx(rejection(FINE[0]), abs=1e-4)
+    assert result["rejection_1mhz_db"] == pytest.approx(rejection(1e6), abs=0.01)
+    assert result["rejection_worst_db"] == pytest.approx(rejection(band).min(), abs=0.01)
+
+
+def test_rejection_sign_of_the_loop(tmp_path, capsys):
+    # near the unity-gain frequency 1 + T and 1 - T differ by several dB
+    code, out, err = run(capsys, "loop", loop_file(tmp_path / "loop.txt", three_poles(FINE), FINE))
+    assert code == 0, err
+    wrong = -20 * np.log10(SUPPLY_GAIN / np.abs(1 - three_poles(np.logspace(4, 7, 30001))))
+    assert figures(out)["rejection_worst_db"] < wrong.min() - 2
+
+
+@pytest.mark.parametrize("first, second", [(12, 18), (18, 12)])
+def test_rejection_worst_in_band(tmp_path, capsys, first, second):
+    # closed-loop dips to -first dB at 100 kHz and -second dB at 3.16 MHz, with deeper
+    # ones at 1 kHz and 50 MHz outside the band
+    closed = shaped([(1, -40), (2.8, -40), (3, -5), (3.2, -40), (4.8, -40), (5, -first), (5.2, -40), (6.3, -40),
+                     (6.5, -second), (6.7, -40), (7.5, -40), (7.7, -3), (7.9, -40), (11, -40)],
+                    [(1, 0), (11, 0)])
+    gain = three_poles(FREQUENCY)
+    code, out, err = run(capsys, "loop", loop_file(tmp_path / "loop.txt", gain, supply=closed * (1 + gain)))
+    assert code == 0, err
+    result = figures(out)
+    assert result["rejection_worst_db"] == pytest.approx(min(first, second), abs=1e-6)
+    assert result["rejection_dc_db"] == pytest.approx(40, abs=1e-6)
+
+
+def test_rejection_twice_the_supply_gain(tmp_path, capsys):
+    gain = three_poles(FREQUENCY)
+    _, out, _ = run(capsys, "loop", loop_file(tmp_path / "one.txt", gain))
+    one = figures(out)
+    supply = np.full(FREQUENCY.shape, 2 * SUPPLY_GAIN, complex)
+    _, out, _ = run(capsys, "loop", loop_file(tmp_path / "two.txt", gain, supply=supply))
+    two = figures(out)
+    for name in ("rejection_dc_db", "rejection_1mhz_db", "rejection_worst_db"):
+        assert two[name] == pytest.approx(one[name] - 20 * np.log10(2), abs=1e-6)
 
 
 # start-up
@@ -305,6 +361,19 @@ def no_imaginary_part(tmp_path):
     return ["loop", write(tmp_path / "loop.txt", frequency=FREQUENCY, gain_re=np.ones_like(FREQUENCY))]
 
 
+def no_supply(tmp_path):
+    gain = three_poles(FREQUENCY)
+    return ["loop", write(tmp_path / "loop.txt", frequency=FREQUENCY, gain_re=gain.real, gain_im=gain.imag)]
+
+
+def supply_not_driven(tmp_path):
+    return ["loop", loop_file(tmp_path / "loop.txt", three_poles(FREQUENCY), supply=np.zeros(FREQUENCY.shape, complex))]
+
+
+def band_not_covered(tmp_path):
+    return ["loop", loop_file(tmp_path / "loop.txt", three_poles(FREQUENCY[61:]), FREQUENCY[61:])]
+
+
 @pytest.mark.parametrize("argv, message", [
     (lambda tmp_path: ["loop", tmp_path / "none.txt"], "none.txt: no such file"),
     (lambda tmp_path: ["loop", CASES / "garbled.txt"], "garbled.txt line 4: not a number: '5.0000000O0e-08'"),
@@ -312,6 +381,9 @@ def no_imaginary_part(tmp_path):
     (positive_feedback, "a positive gain above 1 is needed"),
     (never_below_one, "the loop gain stays above 1 up to"),
     (phase_stops, "the phase never reaches -180 degrees up to 1e+11 Hz"),
+    (no_supply, "loop.txt: no column 'supply_re'"),
+    (supply_not_driven, "loop.txt: vreg does not follow vdd at some frequency"),
+    (band_not_covered, "loop.txt: the sweep covers 1.122e+04 to 1e+11 Hz, and 1e+04 to 1e+07 Hz is needed"),
     (lambda tmp_path: ["start", tmp_path / "none.txt", tmp_path / "none.txt", tmp_path / "none.txt"],
      "none.txt: no such file"),
     (lambda tmp_path: ["start", CASES / "garbled.txt", CASES / "garbled.txt", CASES / "garbled.txt"],
@@ -327,7 +399,8 @@ def no_imaginary_part(tmp_path):
     (zero_never_held, "zero.txt: release starts at 0 V, so the reference was never held"),
     (zero_not_held, "zero.txt: sense is at 100% of its final value when the reference is let go"),
     (zero_no_release, "zero.txt: no column 'release'"),
-], ids=["missing", "garbled", "no column", "positive feedback", "never below one", "phase stops", "start missing",
+], ids=["missing", "garbled", "no column", "positive feedback", "never below one", "phase stops", "no supply",
+        "supply not driven", "band not covered", "start missing",
         "start garbled", "no sense", "vreg never settles", "good never rises", "en falls", "powerup good never rises",
         "powerup no ramp", "powerup settled before", "zero never released", "zero never held", "zero not held",
         "zero no release"])
