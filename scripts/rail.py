@@ -20,6 +20,9 @@ HELD_SHARE = 0.5
 REJECTION_LOW = 10e3
 REJECTION_HIGH = 10e6
 REJECTION_SPOT = 1e6
+STEP_MIN = 0.05
+STEP_SHARE = 0.1
+STEP_PERIODS = 3
 
 
 # loop gain
@@ -299,6 +302,78 @@ def measure_brownout(path):
     }
 
 
+# supply steps
+
+def supply_steps(t, vsup):
+    low, high = vsup[0], vsup.max()
+    if high - low < STEP_MIN:
+        raise SignalError(f"vsup rises {(high - low) * 1e3:.4g} mV above its start at most, "
+                          f"so there is no step of {STEP_MIN * 1e3:.4g} mV or more")
+    middle, rising = crossings(t, vsup, (low + high) / 2)
+    if list(rising) != [True, False]:
+        raise SignalError("vsup must step up once and back down once, and crosses its middle level "
+                          + ", ".join(f"{'up' if up else 'down'} at {us(time)}" for time, up in zip(middle, rising)))
+
+    # each step is timed from where it has left its old level by a tenth
+    height = high - low
+    if vsup[-1] > low + STEP_SHARE * height:
+        raise SignalError(f"vsup ends at {vsup[-1]:.4g} V, not back near its start at {low:.4g} V")
+    starts, _ = crossings(t, vsup, low + STEP_SHARE * height)
+    ends, _ = crossings(t, vsup, high - STEP_SHARE * height)
+    return starts[starts < middle[0]][-1], ends[ends < middle[1]][-1], starts[-1]
+
+
+def settled_rises(rises, start, where):
+    before = rises[rises < start]
+    if before.size < STEP_PERIODS + 1:
+        raise SignalError(f"clk rises {before.size} times before {where} at {us(start)}, "
+                          f"{STEP_PERIODS + 1} are needed for a settled period")
+    return before[-STEP_PERIODS - 1:]
+
+
+def vreg_excursion(t, vreg, rises, start, stop, where):
+    # the level before the step is taken over whole clk periods, so the ripple averages out
+    settled = settled_rises(rises, start, where)
+    level = average(t, vreg, settled[0], settled[-1])
+    _, after = window(t, vreg, start, stop)
+    offset = after - level
+    return offset[np.argmax(np.abs(offset))]
+
+
+def measure_step(path):
+    table = read_table(path)
+    t = table.axis()
+    vsup, clk, vreg = (table.column(name) for name in ("vsup", "clk", "vreg"))
+
+    with blame(path):
+        up, down, back = supply_steps(t, vsup)
+        times, rising = clk_edges(t, clk, vsup)
+        rises = times[rising]
+        settled = settled_rises(rises, up, "vsup steps up")
+        period = np.mean(np.diff(settled))
+
+        after = rises[rises > back]
+        if after.size < STEP_PERIODS + 1:
+            raise SignalError(f"clk rises {after.size} times after vsup is back at {us(back)}, "
+                              f"{STEP_PERIODS + 1} are needed")
+
+        # every period that ends after the first step starts is held to the one settled
+        # period before it, so the static shift with supply counts as well as the
+        # transient, as the clock's user sees both
+        periods = np.diff(rises)[rises[1:] > up]
+        deviation = np.abs(periods - period).max() / period
+
+        rise = vreg_excursion(t, vreg, rises, up, down, "vsup steps up")
+        fall = vreg_excursion(t, vreg, rises, down, t[-1], "vsup steps down")
+
+    return {
+        "step_period_ns": period * 1e9,
+        "step_period_dev_pct": deviation * 100,
+        "step_up_vreg_mv": rise * 1e3,
+        "step_down_vreg_mv": fall * 1e3,
+    }
+
+
 # command line
 
 def parse(argv):
@@ -312,6 +387,8 @@ def parse(argv):
     start.add_argument("zero_file")
     brownout = commands.add_parser("brownout", help="kick node, clk pulses and restart around a supply sag")
     brownout.add_argument("file")
+    step = commands.add_parser("step", help="clk period and vreg around supply steps between 1.08 and 1.32 V")
+    step.add_argument("file")
     return parser.parse_args(argv)
 
 
@@ -322,6 +399,8 @@ def main(argv=None):
             figures = measure_loop(args.file)
         elif args.command == "brownout":
             figures = measure_brownout(args.file)
+        elif args.command == "step":
+            figures = measure_step(args.file)
         else:
             figures = measure_start(args.enable_file, args.powerup_file, args.zero_file)
     except MeasureError as error:

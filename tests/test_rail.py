@@ -417,3 +417,143 @@ def test_command_line_fails():
     assert bad.returncode != 0
     assert bad.stdout == ""
     assert bad.stderr.strip().endswith("empty.txt: empty")
+
+
+# supply steps
+
+STEP_UP = 9 * US
+STEP_DOWN = 16 * US
+STEP_STOP = 24 * US
+STEP_EDGE = 0.1 * US
+LOW, HIGH = 1.08, 1.32
+VREG = 0.75
+SHIFT = 0.002
+HIGH_SHARE = 0.4
+
+
+def stepped_supply(t, up=STEP_UP, down=STEP_DOWN):
+    return np.interp(t, [0, up, up + STEP_EDGE, down, down + STEP_EDGE, STEP_STOP],
+                     [LOW, LOW, HIGH, HIGH, LOW, LOW])
+
+
+def stepped_clk(t, vsup, periods, late_fall=None):
+    # rises from 0.7 us on, high for 0.4 us, and one fall moved by late_fall (index, seconds)
+    rises = 0.7 * US + np.concatenate(([0], np.cumsum(periods)))
+    falls = rises + HIGH_SHARE * US
+    if late_fall is not None:
+        falls[late_fall[0]] += late_fall[1]
+    shape = np.zeros_like(t)
+    for rise, fall in zip(rises, falls):
+        shape = np.maximum(shape, np.interp(t, [rise, rise + 2e-9, fall, fall + 2e-9], [0, 1, 1, 0]))
+    return vsup * shape
+
+
+def settled_periods(changes=None):
+    # 1.2 us for the first period, then 1 us, with the changes given by index
+    periods = np.full(int(STEP_STOP / US), 1.0 * US)
+    periods[0] = 1.2 * US
+    for index, length in (changes or {}).items():
+        periods[index] = length * US
+    return periods
+
+
+def bump(t, start, peak, tau=0.3 * US):
+    # a 0.1 us ramp to the peak, then an exponential return
+    rise = np.interp(t, [start, start + 0.1 * US], [0, peak])
+    decay = peak * np.exp(-np.maximum(t - start - 0.1 * US, 0) / tau)
+    return np.where(t < start + 0.1 * US, rise, decay) * (t >= start)
+
+
+def stepped_vreg(t, up_peak=0.168, down_peak=-0.148):
+    # 2 MHz ripple of 2 mV with zeros at both peaks, and 2 mV higher at 1.32 V, so
+    # vreg peaks 170 mV above its level before the rise and 150 mV below it before the fall
+    ripple = 0.002 * np.sin(2 * np.pi * 2e6 * (t - 0.1 * US))
+    level = VREG + SHIFT * ((t >= STEP_UP) & (t < STEP_DOWN))
+    return level + ripple + bump(t, STEP_UP, up_peak) + bump(t, STEP_DOWN, down_peak)
+
+
+def step_file(path, periods=None, late_fall=None, vsup=None, drop=None):
+    t = np.arange(0, STEP_STOP + 0.5e-9, 1e-9)
+    vsup = stepped_supply(t) if vsup is None else vsup(t)
+    periods = settled_periods() if periods is None else periods
+    columns = dict(time=t, vsup=vsup, clk=stepped_clk(t, vsup, periods, late_fall), vreg=stepped_vreg(t))
+    columns.pop(drop, None)
+    return write(path, **columns)
+
+
+def stepped(tmp_path, capsys, **options):
+    code, out, err = run(capsys, "step", step_file(tmp_path / "step.txt", **options))
+    assert code == 0, err
+    return figures(out)
+
+
+def test_step_known_answers(tmp_path, capsys):
+    # period 8 holds the rising step and is 3% long, period 1 comes before the
+    # settled periods, and a late fall must not count as a longer period
+    periods = settled_periods({1: 0.9, 8: 1.03, 15: 0.99})
+    result = stepped(tmp_path, capsys, periods=periods, late_fall=(12, 0.1 * US))
+    assert result["step_period_ns"] == pytest.approx(1000, abs=0.01)
+    assert result["step_period_dev_pct"] == pytest.approx(3, abs=0.01)
+    assert result["step_up_vreg_mv"] == pytest.approx(170, abs=0.1)
+    assert result["step_down_vreg_mv"] == pytest.approx(-150, abs=0.1)
+
+
+@pytest.mark.parametrize("first, second, worst", [(1.03, 0.98, 3), (0.98, 1.03, 3), (0.96, 1.03, 4), (1.03, 0.96, 4)])
+def test_step_worst_either_order(tmp_path, capsys, first, second, worst):
+    result = stepped(tmp_path, capsys, periods=settled_periods({8: first, 15: second}))
+    assert result["step_period_dev_pct"] == pytest.approx(worst, abs=0.01)
+
+
+def test_step_last_period(tmp_path, capsys):
+    # the last whole period of the run counts too
+    periods = settled_periods({21: 1.05})[:22]
+    result = stepped(tmp_path, capsys, periods=periods)
+    assert result["step_period_dev_pct"] == pytest.approx(5, abs=0.01)
+
+
+def step_stops(tmp_path):
+    return step_file(tmp_path / "step.txt", periods=settled_periods()[:16])
+
+
+def step_too_early(tmp_path):
+    return step_file(tmp_path / "step.txt", vsup=lambda t: stepped_supply(t, up=3 * US))
+
+
+def step_never_back(tmp_path):
+    vsup = lambda t: np.interp(t, [0, STEP_UP, STEP_UP + STEP_EDGE], [LOW, LOW, HIGH])  # noqa: E731
+    return step_file(tmp_path / "step.txt", vsup=vsup)
+
+
+def step_twice(tmp_path):
+    vsup = lambda t: stepped_supply(t) + (HIGH - LOW) * ((t > 20 * US) & (t < 21 * US))  # noqa: E731
+    return step_file(tmp_path / "step.txt", vsup=vsup)
+
+
+def step_not_back(tmp_path):
+    vsup = lambda t: np.interp(t, [0, STEP_UP, STEP_UP + STEP_EDGE, STEP_DOWN, STEP_DOWN + STEP_EDGE],  # noqa: E731
+                               [LOW, LOW, HIGH, HIGH, 1.15])
+    return step_file(tmp_path / "step.txt", vsup=vsup)
+
+
+def step_flat(tmp_path):
+    return step_file(tmp_path / "step.txt", vsup=lambda t: np.full_like(t, LOW))
+
+
+@pytest.mark.parametrize("path, message", [
+    (lambda tmp_path: tmp_path / "none.txt", "none.txt: no such file"),
+    (lambda tmp_path: CASES / "empty.txt", "empty.txt: empty"),
+    (lambda tmp_path: CASES / "garbled.txt", "garbled.txt line 4: not a number: '5.0000000O0e-08'"),
+    (lambda tmp_path: step_file(tmp_path / "step.txt", drop="vreg"), "step.txt: no column 'vreg'"),
+    (step_flat, "step.txt: vsup rises 0 mV above its start at most, so there is no step of 50 mV or more"),
+    (step_never_back, "step.txt: vsup must step up once and back down once, and crosses its middle level up at 9.05 us"),
+    (step_twice, "step.txt: vsup must step up once and back down once"),
+    (step_not_back, "step.txt: vsup ends at 1.15 V, not back near its start at 1.08 V"),
+    (step_too_early, "step.txt: clk rises 3 times before vsup steps up at 3.01 us, 4 are needed"),
+    (step_stops, "step.txt: clk rises 1 times after vsup is back at 16.09 us, 4 are needed"),
+], ids=["missing", "empty", "garbled", "no vreg", "flat", "never back", "twice", "not back", "too early",
+        "stops"])
+def test_step_failures(tmp_path, capsys, path, message):
+    code, out, err = run(capsys, "step", path(tmp_path))
+    assert code != 0
+    assert out == ""
+    assert message in err
