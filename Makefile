@@ -27,7 +27,7 @@ build/wadosc.osdi: model/wadosc.va
 	$(OPENVAF) $< -o $@
 
 # the committed pictures of doc/: the drawn core, and the datasheet curves from
-# the sweeps and the typical osc run of make check
+# the sweeps and the typical osc and railloop runs of make check
 plots: layout
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/plot_core.py
 	$(PYTHON) scripts/plot.py

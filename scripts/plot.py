@@ -7,7 +7,8 @@ import numpy as np
 from matplotlib.figure import Figure
 from matplotlib.lines import Line2D
 
-from measure import MeasureError, read_table
+from measure import MeasureError, blame, read_table
+from rail import REJECTION_HIGH, REJECTION_LOW, read_loop, rejection_db
 from tables import TableError, read_sweeps as read_points
 
 CORNERS = {"ff": "tab:red", "tt": "black", "ss": "tab:blue"}
@@ -20,6 +21,7 @@ START = 0.5e-6
 STOP = 5e-6
 SIZE = (6, 4)
 DPI = 100
+PLOTS = ("freq_supply.png", "freq_temperature.png", "startup_tt.png", "rail_rejection.png")
 
 
 class PlotError(Exception):
@@ -70,6 +72,17 @@ def read_startup(path):
     return time, signals
 
 
+# rail rejection
+
+def read_rejection(path):
+    try:
+        frequency, gain, supply = read_loop(path)
+        with blame(path):
+            return frequency, rejection_db(gain, supply)
+    except MeasureError as error:
+        raise PlotError(str(error)) from None
+
+
 # figures
 
 def draw_sweep(curves, label):
@@ -118,27 +131,58 @@ def draw_startup(time, signals):
     return figure
 
 
+def draw_rejection(frequency, rejection):
+    figure = Figure(figsize=SIZE, dpi=DPI, layout="constrained")
+    axes = figure.add_subplot()
+    axes.axvspan(REJECTION_LOW, REJECTION_HIGH, color="tab:blue", alpha=0.08, linewidth=0)
+    axes.semilogx(frequency, rejection, color="black", linewidth=1.5)
+    axes.annotate("band of rail_rejection", (np.sqrt(REJECTION_LOW * REJECTION_HIGH), 1), xycoords=("data", "axes fraction"),
+                  xytext=(0, -6), textcoords="offset points", ha="center", va="top", color="tab:blue", fontsize=9)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("rejection from vdd to vreg (dB)")
+    axes.grid(alpha=0.3, which="both")
+    return figure
+
+
+def draw(names, args):
+    figures = {}
+    sweeps = [sweep for sweep in SWEEPS if f"freq_{sweep}.png" in names]
+    if sweeps:
+        curves = read_sweeps(args.sweeps)
+        for sweep in sweeps:
+            figures[f"freq_{sweep}.png"] = draw_sweep(curves[sweep], SWEEPS[sweep])
+    if "startup_tt.png" in names:
+        figures["startup_tt.png"] = draw_startup(*read_startup(args.osc))
+    if "rail_rejection.png" in names:
+        figures["rail_rejection.png"] = draw_rejection(*read_rejection(args.railloop))
+    return figures
+
+
 # command line
 
 def parse(argv):
     parser = argparse.ArgumentParser(prog="plot.py", description="Datasheet curves of wadosc as PNG files.")
     parser.add_argument("--sweeps", default="build/signoff/sweeps/spec/values.csv", help="values.csv of the sweeps")
     parser.add_argument("--osc", default="build/signoff/wadosc/spec/osc/tt/osc.txt", help="osc run at tt")
+    parser.add_argument("--railloop", default="build/signoff/wadosc/spec/railloop/tt/railloop.txt",
+                        help="railloop run at tt")
     parser.add_argument("--output", default="doc", help="folder for the PNG files")
-    return parser.parse_args(argv)
+    parser.add_argument("names", nargs="*", metavar="NAME", help="PNG files to draw, by default " + ", ".join(PLOTS))
+    args = parser.parse_args(argv)
+    unknown = [name for name in args.names if name not in PLOTS]
+    if unknown:
+        parser.error(f"no plot named {unknown[0]}, the plots are " + ", ".join(PLOTS))
+    return args
 
 
 def main(argv=None):
     args = parse(argv)
     try:
-        curves = read_sweeps(args.sweeps)
-        time, signals = read_startup(args.osc)
+        figures = draw(args.names or PLOTS, args)
     except PlotError as error:
         print(error, file=sys.stderr)
         return 1
 
-    figures = {f"freq_{sweep}.png": draw_sweep(curves[sweep], SWEEPS[sweep]) for sweep in SWEEPS}
-    figures["startup_tt.png"] = draw_startup(time, signals)
     output = Path(args.output)
     output.mkdir(parents=True, exist_ok=True)
     for name, figure in figures.items():

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
-NAMES = ("freq_supply.png", "freq_temperature.png", "startup_tt.png")
+NAMES = ("freq_supply.png", "freq_temperature.png", "startup_tt.png", "rail_rejection.png")
 SPEED = {"ss": 0.7, "tt": 1.0, "ff": 1.45}
 
 
@@ -43,9 +43,22 @@ def osc_file(path):
     return path
 
 
-def run(tmp_path, values):
-    return subprocess.run([sys.executable, SCRIPTS / "plot.py", "--sweeps", values,
-                           "--osc", osc_file(tmp_path / "osc.txt"), "--output", tmp_path / "doc"],
+def railloop_file(path, supply=True):
+    frequency = np.logspace(1, 11, 201)
+    s = 1j * frequency
+    gain = 300 / ((1 + s / 3e3) * (1 + s / 2e6) * (1 + s / 20e6))
+    columns = [frequency, gain.real, gain.imag]
+    if supply:
+        columns += [np.full_like(frequency, 3.5), np.zeros_like(frequency)]
+    names = " frequency gain_re gain_im" + (" supply_re supply_im" if supply else "")
+    np.savetxt(path, np.column_stack(columns), fmt="%.10e", header=names, comments="")
+    return path
+
+
+def run(tmp_path, values, railloop=None, names=()):
+    railloop = railloop or railloop_file(tmp_path / "railloop.txt")
+    return subprocess.run([sys.executable, SCRIPTS / "plot.py", "--sweeps", values, "--osc", osc_file(tmp_path / "osc.txt"),
+                           "--railloop", railloop, "--output", tmp_path / "doc", *names],
                           capture_output=True, text=True)
 
 
@@ -67,4 +80,25 @@ def test_bad_table_fails(tmp_path, values):
     result = run(tmp_path, path)
     assert result.returncode != 0
     assert str(path) in result.stderr
+    assert not (tmp_path / "doc").exists()
+
+
+def test_one_plot_alone(tmp_path):
+    result = run(tmp_path, tmp_path / "none.csv", names=["rail_rejection.png"])
+    assert result.returncode == 0, result.stderr
+    assert [path.name for path in (tmp_path / "doc").iterdir()] == ["rail_rejection.png"]
+
+
+def test_railloop_without_supply_fails(tmp_path):
+    path = railloop_file(tmp_path / "railloop.txt", supply=False)
+    result = run(tmp_path, values_file(tmp_path / "values.csv"), railloop=path)
+    assert result.returncode != 0
+    assert f"{path}: no column 'supply_re'" in result.stderr
+    assert not (tmp_path / "doc").exists()
+
+
+def test_unknown_plot_fails(tmp_path):
+    result = run(tmp_path, values_file(tmp_path / "values.csv"), names=["rail_rejection.png", "unknown.png"])
+    assert result.returncode != 0
+    assert "no plot named unknown.png" in result.stderr
     assert not (tmp_path / "doc").exists()

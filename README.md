@@ -94,7 +94,7 @@ make check       # what CI runs: layout, tests of scripts/, own rule check, sign
 make model       # compiles the Verilog-A ring model into build/wadosc.osdi
 make crossings   # the crossings, outside CI, on 3 cores (JOBS=N for more)
 make sweeps      # frequency against supply and temperature, outside CI, into doc/sweeps.md
-make plots       # the pictures of doc/ from the built GDS, the sweeps and the osc run at tt of make check
+make plots       # the pictures of doc/ from the built GDS, the sweeps and the osc and railloop runs at tt of make check
 make datasheet   # the generated tables of doc/datasheet.md from the runs of make check
 ```
 

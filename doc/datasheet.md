@@ -110,6 +110,10 @@ The frequency against supply and against temperature comes from the sweeps recor
 
 Over the supply range the frequency rises by about 15% at tt, so the supply pushing of about 56%/V misses the stretch row of 5%/V. Plain resistor-loaded stages push by about 50%/V, and a regulated ring rail is left for a later mode. Over temperature the frequency rises by about 16% at tt, because the rhigh resistance falls with temperature (from 641 to 458 kOhm at tt between -40 and 105 C, as fitted in the same sweep run).
 
+![Supply rejection of the ring rail at tt](rail_rejection.png)
+
+The supply rejection of the ring rail comes from the railloop testbench at tt, with the ring at its dc point. The loop is opened at fb, which drives only a gate, so the closed-loop transfer from vdd to vreg is the transfer with fb held divided by one plus the loop gain. The shaded band is that of the row rail_rejection. In the run of this plot (commit 69edf49) the rejection was 39.9 dB at low frequency and fell to 0.7 dB near 1.6 MHz, so the row is not met yet.
+
 No period jitter figure is given. ngspice has no periodic noise analysis, its devices are silent in transient, and no estimate from .noise has been made.
 
 ## Ring model
