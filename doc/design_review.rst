@@ -253,3 +253,48 @@ Once version 1 met every locked row with its core drawn and extracted, the plan 
      - low
      - The output driver has its own header and pull-down (doc/notes/clk-high-level-dip.md).
      - ``osc`` prints ``clk_dip_mv``, held by the project row ``clk_dip`` (at most 30 mV) at every corner.
+
+Review of the regulated rail as built
+-------------------------------------
+
+Once the regulated rail met its stretch row and every locked row, the rail as built was reviewed with runs outside CI on the macro with the extracted core. The findings, with the repair that the design carries and what covers it, are below. Where the repair is not built yet, the entry says so and the row stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR34
+     - With en tied high, a sag of vdd to 0.6 V cleared good while en_b stayed low, so en_d fell with the kick's reset off, and the kick node went to -0.47 to -0.57 V. At ff_hot a 181 ns clk high pulse was cut while vdd passed about 1.0 V.
+     - high
+     - The kick node is held at vss while the macro runs, by a device whose gate lags en_d by about 0.2 us, and en_b waits for en_d low (doc/notes/brownout-kick-node.md). The charging detector behind good has its own hysteresis.
+     - ``railstart_brownout`` with the project rows ``brownout_kick`` (at least -0.1 V), ``brownout_shortest_high`` (at least 40%) and ``brownout_clk_back`` (within 20 us) at every corner, and the planted fault ``tests/faults/kick_hold_gate.patch`` (the hold device's gate on en_d), caught by ``brownout_kick``.
+   * - DR35
+     - A 0.24 V supply step in 100 ns moves vreg by about 70% of the step and the clk period by up to 9.7% at tt, because the Miller capacitor holds the pass gate to vreg at high frequency.
+     - high
+     - Not built yet. The pass gate must follow the supply at high frequency, which needs the Miller path from vreg to the gate removed or buffered, slew current at enable and more amplifier headroom at ss_cold (doc/notes/rail-supply-rejection.md, with the attempts made so far).
+     - ``railloop`` prints the closed-loop rejection from vdd to vreg (project row ``rail_rejection``, at least 20 dB from 10 kHz to 10 MHz), and ``railstep`` the largest clk period deviation around steps between 1.08 and 1.32 V (project row ``rail_step``, at most 2%), at every corner. Both rows are unmet and stand in ``signoff/pending``.
+   * - DR36
+     - At ss, 1.08 V, -40 C with fast passives vreg sits at 0.982 V in dropout and moves 31 mV over the supply range.
+     - medium
+     - Not built yet. A stack level proportional to absolute temperature fixes the slow and cold end, but the stack's timed charge and its charged detector have to be resized with it (doc/notes/rail-dropout-level.md).
+     - ``railloop`` under the project rows ``vreg_level`` (at most 0.96 V) and ``vreg_line`` (at most 10 mV) at every corner, and the same rows at the seven crossings of ``make crossings`` (doc/crossings.md). The crossing stands in ``signoff/pending``.
+   * - DR37
+     - After enable vreg overshot its level by 184 mV at tt and 391 mV at ff_hot, good rose during the overshoot, and the first clk period was 3.2% short at tt.
+     - medium
+     - The stack is charged from below by a timed extra charge, the reference has a continuous start-up, and good waits for the stack near its level (doc/notes/rail-start-overshoot.md).
+     - ``railstart`` measures to the later of good and vreg within 2% of its final level and prints the overshoot (locked rows ``rail_start_enable`` and ``rail_start_powerup``), and ``osc`` prints the first clk period's error (project row ``first_period``, at most 1%), at every corner. At four of the seven crossings the start takes longer than 3 us, and in the supply ramp vreg still overshoots by 132 to 317 mV at the fast crossings at 1.32 V (doc/crossings.md, listed in ``signoff/pending``).
+   * - DR38
+     - The reference has a zero-current state, its start-up acted only on a rise of run, and good could not tell a dead reference.
+     - medium
+     - The start-up acts whenever the reference current is low, and good needs a real reference current (doc/notes/rail-zero-current.md).
+     - ``railstart`` starts the rail from its reference held at zero current with en high (project row ``rail_start_zero``, within 3 us) at every corner.
+   * - DR39
+     - The model's agreement fell from +0.88 to +1.69% with version 1 to -3.23 to -1.09% with the regulated rail, 1.8% from the row at tt.
+     - low
+     - The term that the fit on the rail misses comes with the model work of the trim bank.
+     - ``model`` bench, locked row ``model_freq``.

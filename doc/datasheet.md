@@ -1,29 +1,33 @@
 # wadosc 1 MHz housekeeping clock
 
-wadosc is a 1 MHz clock macro for the housekeeping logic of power-management chips on IHP SG13G2. It runs from a single 1.08 to 1.32 V supply on sg13_lv devices over -40 to 105 C, draws about 6.5 uA while running and about 30 nA when disabled, and needs no bias, reference or trim from outside. The clock starts within about 1 us of the enable, and its duty cycle is 50% by construction. These figures are those of the electrical table, which names the run that made them.
+wadosc is a 1 MHz clock macro for the housekeeping logic of power-management chips on IHP SG13G2. It runs from a single 1.08 to 1.32 V supply on sg13_lv devices over -40 to 105 C, draws about 6 uA while running and a few tens of nA when disabled, and needs no bias, reference or trim from outside. The clock starts within about 3 us of the enable, and its duty cycle is 50% by construction. These figures are those of the electrical table, which names the run that made them.
 
-A three-stage ring of resistor-loaded NMOS common-source stages runs at 2 MHz. Each stage node carries a MIM capacitor, so the frequency is set by the kit's rhigh resistors and cap_cmim capacitors rather than by transistor delay. A differential buffer compares two mid-taps of the ring, so its threshold follows the ring's own level, and a divide-by-two turns the ring's two crossings per period into a clock of 50% duty. The enable opens PMOS headers in every current path, starts the ring with a one-shot kick, and takes the macro down only at a falling clock edge.
+A three-stage ring of resistor-loaded NMOS common-source stages runs at 2 MHz. Each stage node carries a MIM capacitor, so the frequency is set by the kit's rhigh resistors and cap_cmim capacitors rather than by transistor delay. The ring runs from its own regulated rail, vreg, which a linear regulator in the macro holds at a level that tracks the ring NMOS, so the frequency moves well under 1%/V over the supply range. A differential buffer compares two mid-taps of the ring, so its threshold follows the ring's own level, and a divide-by-two turns the ring's two crossings per period into a clock of 50% duty. The enable opens PMOS headers in every current path, starts the ring with a one-shot kick once the rail is up, and takes the macro down only at a falling clock edge.
 
 ## Block diagram
 
 ```
-             +---------------+  en_b   +---------------------------------+
-  en ------->| wadosc_enable |-------->| wadosc_core                     |
-        +--->|               |--+      | header, rail pull-down          |
-        |    +---------------+  |      | stage 1 -p1-> stage 2 -p2->     |
-        |         en_d |  en_b  |      | stage 3 -p3-> back to stage 1   |
-        |              v        |      | kick NMOS on p1, dummies p2, p3 |
-        |    +---------------+  |      +---------------------------------+
-        |    | wadosc_kick   |--+----kick---^        | q1 q2 q3 (mid-taps)
-        |    +---------------+  |                    v
-        |                       |      +---------------------------------+
-        |                       +----->| wadosc_buffer                   |
-        |              en_b, en_d, kick| replica, tail bias, pair q1/q2  |
-        |                              | level restore, two inverters    |
-        |                              | divide-by-two, header, clamp    |
-        |                              +---------------------------------+
-        |                                              |
-        +------------------------- clk ----------------+----> clk
+             +---------------+  en_b    +-----------------------------+
+  en ------->| wadosc_enable |--------->| wadosc_rail                 |
+        +--->|               |<--good---| reference, stack, amplifier |
+        |    +---------------+          | pass device, good flag      |
+        |      en_d |  en_b             +-----------------------------+
+        |           v                          | vreg (fb joined here)
+        |    +---------------+                 v
+        |    | wadosc_kick   |--kick--->+-----------------------------+
+        |    +---------------+          | wadosc_core                 |
+        |                               | header, rail pull-down      |
+        |                               | three stages, kick on p1    |
+        |                               +-----------------------------+
+        |                                      | q1 q2 q3 (mid-taps)
+        |                                      v
+        |                               +-----------------------------+
+        |              en_b, en_d, kick | wadosc_buffer               |
+        |                               | pair q1/q2, level restore,  |
+        |                               | divide-by-two, clamp        |
+        |                               +-----------------------------+
+        |                                      |
+        +----------------------- clk ----------+--------------> clk
 ```
 
 | Block | Netlist | Contents |
@@ -31,7 +35,8 @@ A three-stage ring of resistor-loaded NMOS common-source stages runs at 2 MHz. E
 | wadosc_core | cells/wadosc_core.spice, drawn by layout/wadosc_core.py | PMOS header with rail pull-down, three stages (two 85 um rhigh strips, a 0.5/4 um NMOS and a 15.8 um cap_cmim each), the kick NMOS on p1 and equal dummies on p2 and p3 |
 | wadosc_buffer | cells/wadosc_buffer.spice | replica stage and tail bias, NMOS pair on q1 and q2 with a dummy on q3, level restore, two inverters, divide-by-two, headers and output clamp |
 | wadosc_kick | cells/wadosc_kick.spice | kick capacitor stepped by en_d, with its reset by en_b |
-| wadosc_enable | cells/wadosc_enable.spice | two set-dominant NOR latches that sample en at a falling clk edge, and the disable time-out |
+| wadosc_enable | cells/wadosc_enable.spice | two set-dominant NOR latches that sample en at a falling clk edge, the disable time-out, and en_d, which waits for good |
+| wadosc_rail | cells/wadosc_rail.spice | cascoded self-biased current reference with start-up, a stack of three long NMOS diodes that sets the level, NMOS-input error amplifier with Miller compensation, 16/1 um PMOS pass device, 1.9 pF decoupling capacitor, and the good flag |
 
 ## Ports
 
@@ -48,15 +53,21 @@ A three-stage ring of resistor-loaded NMOS common-source stages runs at 2 MHz. E
 
 While en is low, en_b is high, every header is off, each switched rail is pulled to vss, the clamp holds clk low and the kick node is held at vss. When en rises, en_b falls at once and the rails come up. en_d follows a few nanoseconds later and steps the kick capacitor, so the kick NMOS holds p1 low for about 0.3 us and the ring leaves its symmetric point from a known side. The divide-by-two is held in reset until en_d is high and the kick is over, so the first clk rise comes from the ring and not from the reset.
 
+### Ring rail
+
+When en_b falls, the rail's reference starts and a timed extra charge brings the stack of three long NMOS diodes up from below, so vreg rises without overshoot. The error amplifier compares vreg, fed back through the port fb, with the top of the stack and drives the gate of the PMOS pass device. Because the stack is made of devices like the ring NMOS, vreg is highest at the slow and cold corner and lowest at the fast and hot one (about 0.94, 0.76 and 0.64 V at ss_cold, tt and ff_hot), which keeps the ring's stage gain within its rows. good rises once the reference carries a real current, the stack is charged and vreg is within reach of its level, and en_d, the kick and the divider's release wait for it. Every rise of en_b clears good at once, while the rail itself stays up through an en_b pulse shorter than about 0.5 us, so a short disable does not drain the ring's supply. The rail's own current is about 0.6 uA at tt.
+
+The rail regulates slow changes of vdd well (vreg_line in the electrical table), but it passes fast supply steps. The rejection from vdd to vreg is about 40 dB at low frequency at tt and falls to about 1 dB near 1.6 MHz, so a 0.24 V step in 100 ns moves the clk period by about 7% for a few periods (rail_rejection and rail_step, which are not met yet).
+
 ### First edge
 
-The ring grows from the kick and reaches full swing within a few periods. The first full-swing clk rise follows the rise of en by 0.6 to 0.9 us over the corners (first_edge in the electrical table), far inside the 20 us that the specification allows. Every high pulse from the first one on is whole, because the divider counts only crossings of the two mid-taps.
+The ring grows from the kick and reaches full swing within a few periods. The first full-swing clk rise follows the rise of en by about 1.5 to 3 us over the corners (first_edge in the electrical table), most of it the start of the rail, far inside the 20 us that the specification allows. The first full period is within 1% of the settled period (first_period). Every high pulse from the first one on is whole, because the divider counts only crossings of the two mid-taps.
 
 ![Start-up at tt](startup_tt.png)
 
 The start-up plot shows en, the mid-taps q1 and q2 and clk at tt, from the osc testbench of the run under Electrical characteristics, on the macro with the core extracted from its layout.
 
-In the middle of every high phase, when the divide-by-two takes the ring's other crossing, the high level of clk dips for about half a nanosecond, by 87 mV at tt, 57 mV at ss_cold and 155 mV at ff_hot in the osc runs of that same run. The dip stays far above the logic threshold and never makes a short pulse.
+The output driver has its own header and pull-down, so the high level of clk holds when the divide-by-two switches in mid high phase (clk_dip).
 
 ### Disable at a clk fall
 
@@ -68,7 +79,7 @@ If clk is stuck high, the disable cannot wait for a fall. A time-out in wadosc_e
 
 ### Power-up with en tied high
 
-en may be tied to vdd. The kick then fires while vdd is still low and does little, and the ring starts from its own rest point instead. With vdd ramping to its corner value in 10 us and en following it through 1 kOhm, the first full-swing clk rise comes within about 1.2 us of vdd reaching 90% (powerup_first_edge), and no later high pulse is short (powerup_shortest_high). At the crossing of fast devices, 1.08 V and 105 C the ring is still building up while vdd passes 90%, and the shortest high pulse there was 41.5% of the period against the 40% of the project's row (doc/crossings.md).
+en may be tied to vdd. With vdd ramping to its corner value in 10 us and en following it through 1 kOhm, the rail comes up with the supply, good releases the kick, and the first full-swing clk rise comes within a few microseconds of vdd reaching 90% (powerup_first_edge), with no short high pulse after it (powerup_shortest_high). If vdd sags to 0.6 V and returns while en stays high, good falls and rises again, the kick node stays within 0.1 V of vss, no clk high pulse is cut short once vdd is back in range, and clk returns within microseconds (brownout_kick, brownout_shortest_high and brownout_clk_back).
 
 ## Electrical characteristics
 
@@ -108,7 +119,7 @@ The frequency against supply and against temperature comes from the sweeps recor
 
 ![Frequency against temperature](freq_temperature.png)
 
-Over the supply range the frequency rises by about 15% at tt, so the supply pushing of about 56%/V misses the stretch row of 5%/V. Plain resistor-loaded stages push by about 50%/V, and a regulated ring rail is left for a later mode. Over temperature the frequency rises by about 16% at tt, because the rhigh resistance falls with temperature (from 641 to 458 kOhm at tt between -40 and 105 C, as fitted in the same sweep run).
+These curves were made at commit 214cd58, before the ring rail, and `make sweeps` has not been run since. They show the ring on the raw supply, which pushed the frequency by about 56%/V. With the rail the pushing at tt is under 1%/V (pushing in the electrical table). Over temperature the frequency rises by about 16% at tt, because the rhigh resistance falls with temperature (from 641 to 458 kOhm at tt between -40 and 105 C, as fitted in that sweep run). The rail falls by about 1.1 mV/K and takes only part of that out, so the drift row at tt is not met (drift in the electrical table).
 
 ![Supply rejection of the ring rail at tt](rail_rejection.png)
 
@@ -154,4 +165,4 @@ The core is drawn by layout/wadosc_core.py from the kit's SG13_dev PCells and me
 
 ## Integration
 
-The macro needs a clean vdd within 1.08 to 1.32 V and the substrate at vss. clk should drive no more than 20 fF, for example one buffer placed next to the macro. The frequency follows the supply by about 56%/V, so a supply that moves during operation moves the clock with it.
+The macro needs vdd within 1.08 to 1.32 V and the substrate at vss. clk should drive no more than 20 fF, for example one buffer placed next to the macro. Slow supply changes move the clock by well under 1%/V, but the rail does not yet reject fast steps or converter ripple near 1 MHz, so vdd should be filtered or taken from a quiet regulator.
