@@ -13,4 +13,4 @@ The runs below were made outside CI on a scratch copy of the netlist at 65dab76 
 
 ## Where this leaves the repair
 
-A level proportional to absolute temperature in the stack fixes the slow and cold end and raises the fast and hot end, which the stage gain welcomes. It moves the frequency's temperature drift the wrong way, because the rail then falls more slowly with temperature (the drift bench was not run on these variants). It needs a reference whose current does not overshoot at enable, or a filter between the stack and the amplifier that the start bypasses, and the timed charge and detector sized for the new stack. vreg_level and vreg_line hold at the three sign-off corners, and the crossing is listed in signoff/pending.
+A level proportional to absolute temperature in the stack fixes the slow and cold end and raises the fast and hot end, which the stage gain welcomes. It moves the frequency's temperature drift the wrong way, because the rail then falls more slowly with temperature (the drift bench was not run on these variants). It needs a reference whose current does not overshoot at enable, or a filter between the stack and the amplifier that the start bypasses, and the timed charge and detector sized for the new stack. A resistor between vreg and the amplifier's fb input, with a copy of the reference current drawn from that input, would add the same term to vreg without putting it in the stack, and would also lower the amplifier's input level by the same amount, which gives the pass gate room at ss_cold. It was not tried. vreg_level and vreg_line hold at the three sign-off corners, and the crossing is listed in signoff/pending.
