@@ -27,5 +27,6 @@ xw6 q3 vss cparasitic c=3f
 xw7 clk vss cparasitic c=4f
 xw8 vreg vss cparasitic c=5f                        ; runs to the core's supply
 xw9 good vss cparasitic c=2f
+xw10 en vss cparasitic c=2f
 
 .ends
