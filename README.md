@@ -52,13 +52,13 @@ The core (ring, header with its pull-down, kick device and dummies) is drawn by 
 
 ![Drawn core](doc/wadosc_core_layout.png)
 
-The picture is made by `make plots` (layout/plot_core.py). The extraction in the CI run under Results gives 166 fF of wiring in the core, of which 13 fF loads each ring node, and 0.3 to 0.7 fF of coupling between ring nodes.
+The picture is made by `make plots` (layout/plot_core.py). The extraction in the CI run under Results gives 170 fF of wiring in the core, of which about 15.5 fF loads each ring node (coupling included), with 0.77 to 0.78 fF of coupling between neighbouring ring nodes and 0.37 fF between p1 and p3.
 
 ## Results
 
-The figures of every row, over the corners tt (typical, 1.2 V, 27 C), ss_cold (slow devices and passives, 1.08 V, -40 C) and ff_hot (fast devices and passives, 1.32 V, 105 C), are in the electrical table of the datasheet, which `make datasheet` writes from one run of `.ci/run` on a clean clone: RESULTS_RUN. Every bench there runs the whole macro with the core extracted from its layout (capacitance only) and the rail, buffer, kick and enable as schematic netlists.
+The figures of every row, over the corners tt (typical, 1.2 V, 27 C), ss_cold (slow devices and passives, 1.08 V, -40 C) and ff_hot (fast devices and passives, 1.32 V, 105 C), are in the electrical table of the datasheet, which `make datasheet` writes from one run of `.ci/run` on a clean clone: commit dad734b with an empty HOME. Every bench there runs the whole macro with the core extracted from its layout (capacitance only) and the rail, buffer, kick and enable as schematic netlists.
 
-In that run RESULTS_VERDICT
+In that run signoff/wadosc.toml ended SIGNOFF OPEN. 37 of its 39 row items passed, and the two open ones stand in signoff/pending: rail_rejection (0.52 to 1.06 dB against at least 20 dB) and rail_step (6.81 to 7.69% against at most 2%). Its four planted faults were caught: a buffer header gate wired to en_d fails idd_off, a capacitor length of 5.8 um in stage 1 (layout and schematic together) fails model_freq, the rail's Miller capacitor typed at a tenth of its width fails rail_phase_margin, and the kick's hold device with its gate on en_d fails brownout_kick. signoff/wadosc_core.toml ended SIGNOFF PASS, with DRC, LVS and extraction of the core, its frequency row and its planted fault (a short drain strap, caught by LVS). Of the stretch rows, the supply pushing at tt was 1.25%/V, inside the 5%/V of the specification, and the temperature drift at tt was +12.4% at 105 C and -7.6% at -40 C, against 2%.
 
 Rows that are not met are listed in signoff/pending, which CI prints, with their best figures and the reason. The ring rail does not yet reject fast supply changes: its rejection from vdd to vreg falls to about 1 dB near 1.6 MHz against the 20 dB of the project's row rail_rejection, and supply steps of 0.24 V in 100 ns move the clk period by about 7% against 2% (rail_step). At the crossing of slow devices, 1.08 V and -40 C with fast passives the rail sits at 0.982 V in dropout, above the 0.96 V of the row vreg_level (doc/crossings.md). The design notes in doc/notes/rail-supply-rejection.md and doc/notes/rail-dropout-level.md give the attempts made on both. The temperature drift of the frequency at tt misses its stretch row of 2%, and the trim with on-chip calibration that the plan adds for process is not built yet.
 
@@ -76,7 +76,7 @@ make plots       # the pictures of doc/ from the built GDS, the sweeps and the o
 make datasheet   # the generated tables of doc/datasheet.md from the runs of make check
 ```
 
-RUN_TIME
+The `.ci/run` above took 14 min 47 s on this machine (8 cores, 87.9 min of CPU: 5239 s user and 34 s system), which puts a run on 2 cores at about 45 to 50 min by estimate (not run). Runs of single benches at tt outside CI (`signoff sim signoff/wadosc.toml BENCH --corner tt`) took about 56 s of CPU for push, 73 s for railstep, 84 s for railstart_brownout and 4 s for railloop. Every simulation runs with a charge tolerance of 1e-16, without which the kit's MOS models stop at flip-flop edges (doc/notes/charge-tolerance.md).
 
 ## Tools
 
