@@ -9,6 +9,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(SCRIPTS))
 
 import rail  # noqa: E402
+from test_rail import figures, run  # noqa: E402
 
 US = 1e-6
 EDGE = 2e-9
@@ -55,16 +56,6 @@ def brownout_file(path, vdd=1.2, edges=None, height=None, kick=((6.5 * US, -0.25
     edges = BEFORE + AFTER if edges is None else edges
     clk = vsup * pulses(t, edges, height)
     return write(path, time=t, vsup=vsup, clk=clk, kick=dips(t, kick))
-
-
-def run(capsys, *argv):
-    code = rail.main([str(arg) for arg in argv])
-    out, err = capsys.readouterr()
-    return code, out, err
-
-
-def figures(out):
-    return {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
 
 
 def measured(tmp_path, capsys, **options):
