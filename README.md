@@ -56,7 +56,7 @@ The picture is made by `make plots` (layout/plot_core.py). The extraction in the
 
 ## Results
 
-The figures of every row, over the corners tt (typical, 1.2 V, 27 C), ss_cold (slow devices and passives, 1.08 V, -40 C) and ff_hot (fast devices and passives, 1.32 V, 105 C), are in the electrical table of the datasheet, which `make datasheet` writes from one run of `.ci/run` on a clean clone: commit 48f11f9 with an empty HOME. Every bench there runs the whole macro with the core extracted from its layout (capacitance only) and the rail, buffer, kick and enable as schematic netlists.
+The figures of every row, over the corners tt (typical, 1.2 V, 27 C), ss_cold (slow devices and passives, 1.08 V, -40 C) and ff_hot (fast devices and passives, 1.32 V, 105 C), are in the electrical table of the datasheet, which `make datasheet` writes from one run of `.ci/run` on a clean clone: commit dad734b with an empty HOME. Every bench there runs the whole macro with the core extracted from its layout (capacitance only) and the rail, buffer, kick and enable as schematic netlists.
 
 In that run signoff/wadosc.toml ended SIGNOFF OPEN. 37 of its 39 row items passed, and the two open ones stand in signoff/pending: rail_rejection (0.52 to 1.06 dB against at least 20 dB) and rail_step (6.81 to 7.69% against at most 2%). Its four planted faults were caught: a buffer header gate wired to en_d fails idd_off, a capacitor length of 5.8 um in stage 1 (layout and schematic together) fails model_freq, the rail's Miller capacitor typed at a tenth of its width fails rail_phase_margin, and the kick's hold device with its gate on en_d fails brownout_kick. signoff/wadosc_core.toml ended SIGNOFF PASS, with DRC, LVS and extraction of the core, its frequency row and its planted fault (a short drain strap, caught by LVS). Of the stretch rows, the supply pushing at tt was 1.25%/V, inside the 5%/V of the specification, and the temperature drift at tt was +12.4% at 105 C and -7.6% at -40 C, against 2%.
 
@@ -76,7 +76,7 @@ make plots       # the pictures of doc/ from the built GDS, the sweeps and the o
 make datasheet   # the generated tables of doc/datasheet.md from the runs of make check
 ```
 
-The `.ci/run` above took 14 min 32 s on this machine (8 cores, 87.6 min of CPU: 5227 s user and 32 s system), which puts a run on 2 cores at about 45 to 50 min by estimate (not run). Runs of single benches at tt outside CI (`signoff sim signoff/wadosc.toml BENCH --corner tt`) took about 56 s of CPU for push, 73 s for railstep, 84 s for railstart_brownout and 4 s for railloop. Every simulation runs with a charge tolerance of 1e-16, without which the kit's MOS models stop at flip-flop edges (doc/notes/charge-tolerance.md).
+The `.ci/run` above took 14 min 47 s on this machine (8 cores, 87.9 min of CPU: 5239 s user and 34 s system), which puts a run on 2 cores at about 45 to 50 min by estimate (not run). Runs of single benches at tt outside CI (`signoff sim signoff/wadosc.toml BENCH --corner tt`) took about 56 s of CPU for push, 73 s for railstep, 84 s for railstart_brownout and 4 s for railloop. Every simulation runs with a charge tolerance of 1e-16, without which the kit's MOS models stop at flip-flop edges (doc/notes/charge-tolerance.md).
 
 ## Tools
 

@@ -89,5 +89,5 @@ These rows are not met at the crossings, and each stands in signoff/pending:
 
 - The rail's rejection is at most 1.2 dB at every crossing, as at the three corners (doc/notes/rail-supply-rejection.md).
 - At ss, 1.08 V, -40 C with fast passives vreg sits at 0.982 V in dropout, the rail loop's dc gain is 20 dB and vreg moves 31 mV over the supply range (doc/notes/rail-dropout-level.md).
-- At ff, 1.32 V, -40 C the dc operating points of railloop and loopgain are not the running state: railloop finds vreg at 1.31 V, and loopgain finds the ring off its balanced point and prints no gain. The osc, powerup and railstart runs at the same crossing start and run normally (1.23 MHz, vreg ripple 3.7 mV), and an operating point of the same netlist with fb joined to vreg directly, outside this run, gave vreg at 0.728 V. ngspice's gmin and source stepping fail there, and the transient operating point it falls back to leaves fb cut off from vreg behind railloop's loop break. Nodesets of the amplifier's nodes, added after this run, bring railloop's operating point to the running state, but its supply sweeps still stop at that crossing, and loopgain still finds no balanced point (`signoff sim sweeps/crossings.toml railloop --corner ff_cold`, and loopgain, at 48f11f9).
+- At ff, 1.32 V, -40 C the dc operating points of railloop and loopgain are not the running state: railloop finds vreg at 1.31 V, and loopgain finds the ring off its balanced point and prints no gain. The osc, powerup and railstart runs at the same crossing start and run normally (1.23 MHz, vreg ripple 3.7 mV), and an operating point of the same netlist with fb joined to vreg directly, outside this run, gave vreg at 0.728 V. ngspice's gmin and source stepping fail there, and the transient operating point it falls back to leaves fb cut off from vreg behind railloop's loop break. Nodesets of the amplifier's nodes, tried after this run, mended railloop's operating point or the stage sweep of `make sweeps` at one point and broke it at others, so none was kept (doc/notes/rail-operating-point-ff-cold.md).
 - The rail's start misses its 3 us at four crossings. At ss, 1.08 V, 105 C, in the 1 us supply ramp of railstart with en tied high, the reference's start-up current (a copy of the long pmos xm70, weak at the slow and hot end) pulls pbias down at about 65 mV/us, the reference stays near a sixth of its current for about 2.5 us, and at the end of the 5 us run it had reached three quarters and good had not risen. From the zero-current release, good and vreg took 3.10 us at ff, 1.08 V, 105 C and 3.26 us at ff, 1.32 V, 105 C with slow passives, and after the supply ramp 3.56 us at sf, 1.32 V, 105 C. In the supply ramp vreg overshoots its level by 132 to 317 mV at the fast crossings at 1.32 V. A start-up device of twice the strength, tried outside this run, did not mend ss, 1.08 V, 105 C and raised the overshoot after the zero-current release at ss_cold to 100 mV.
