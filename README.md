@@ -42,7 +42,7 @@ en may be tied to vdd. The rail then comes up with the supply, and its flag good
 
 ## Operation
 
-While en is low, en_b is high, every header is off, each switched rail is pulled to vss, the clamp holds clk low and the kick node is held at vss. When en rises, en_b falls at once and the ring rail starts: a self-biased reference with its own start-up, a stack of three long NMOS diodes charged from below, an error amplifier and a PMOS pass device bring vreg to its level without overshoot. The flag good rises once the reference carries a real current and the stack is charged. en_d follows good and steps the kick capacitor, so the kick NMOS holds p1 low for about 0.3 us and the ring leaves its symmetric point from a known side. The divide-by-two is held in reset until en_d is high and the kick is over, so the first clk rise comes from the ring.
+While en is low, en_b is high, every header is off, each switched rail is pulled to vss, the clamp holds clk low and the kick node is held at vss. When en rises, en_b falls at once and the ring rail starts: a self-biased reference with its own start-up, a stack of three long NMOS diodes charged from below, an error amplifier and a PMOS pass device bring vreg up to its level from below. The flag good rises once the reference carries a real current and the stack is charged. en_d follows good and steps the kick capacitor, so the kick NMOS holds p1 low for about 0.3 us and the ring leaves its symmetric point from a known side. The divide-by-two is held in reset until en_d is high and the kick is over, so the first clk rise comes from the ring.
 
 A falling en is sampled at the next falling edge of clk, so the last high phase is whole and the disable has a whole low phase to finish. If clk is stuck, a time-out of about 3.6 us at tt disables the macro all the same.
 
@@ -62,7 +62,7 @@ In that run signoff/wadosc.toml ended SIGNOFF OPEN. 37 of its 39 row items passe
 
 Rows that are not met are listed in signoff/pending, which CI prints, with their best figures and the reason. The ring rail does not yet reject fast supply changes: its rejection from vdd to vreg falls to about 1 dB near 1.6 MHz against the 20 dB of the project's row rail_rejection, and supply steps of 0.24 V in 100 ns move the clk period by about 7% against 2% (rail_step). At the crossing of slow devices, 1.08 V and -40 C with fast passives the rail sits at 0.982 V in dropout, above the 0.96 V of the row vreg_level (doc/crossings.md). The design notes in doc/notes/rail-supply-rejection.md and doc/notes/rail-dropout-level.md give the attempts made on both. The temperature drift of the frequency at tt misses its stretch row of 2%, and the trim with on-chip calibration that the plan adds for process is not built yet.
 
-The crossings of process, supply, temperature and passives that the specification's ranges allow beyond these three corners are run by `make crossings`, with the extracted core, and their figures are recorded in doc/crossings.md.
+The crossings of process, supply, temperature and passives that the specification's ranges allow beyond these three corners are run by `make crossings`, with the extracted core, and their figures are recorded in doc/crossings.md. Besides the rejection and the dropout, the rail's start takes longer than 3 us at four crossings, and the operating points of railloop and loopgain at ff, 1.32 V, -40 C are not the running state. These are listed in signoff/pending. `make sweeps` with the rail stopped at ff, 1.2 V, -40 C for the same reason, so the frequency curves of the datasheet are still those of the ring without the rail.
 
 ## Use
 
@@ -76,7 +76,7 @@ make plots       # the pictures of doc/ from the built GDS, the sweeps and the o
 make datasheet   # the generated tables of doc/datasheet.md from the runs of make check
 ```
 
-The `.ci/run` above took 14 min 47 s on this machine (8 cores, 87.9 min of CPU: 5239 s user and 34 s system), which puts a run on 2 cores at about 45 to 50 min by estimate (not run). Runs of single benches at tt outside CI (`signoff sim signoff/wadosc.toml BENCH --corner tt`) took about 56 s of CPU for push, 73 s for railstep, 84 s for railstart_brownout and 4 s for railloop. Every simulation runs with a charge tolerance of 1e-16, without which the kit's MOS models stop at flip-flop edges (doc/notes/charge-tolerance.md).
+The `.ci/run` above took 14 min 47 s on this machine (8 cores, 87.9 min of CPU: 5239 s user and 34 s system), which puts a run on 2 cores at about 45 to 50 min by estimate (not run). Runs of single benches at tt outside CI (`signoff sim signoff/wadosc.toml BENCH --corner tt`) took about 56 s of CPU for push, 73 s for railstep, 84 s for railstart_brownout (with the planted kick fault applied) and 4 s for railloop. Every simulation runs with a charge tolerance of 1e-16, without which the kit's MOS models stop at flip-flop edges (doc/notes/charge-tolerance.md).
 
 ## Tools
 
