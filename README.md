@@ -76,7 +76,7 @@ make plots       # the pictures of doc/ from the built GDS, the sweeps and the o
 make datasheet   # the generated tables of doc/datasheet.md from the runs of make check
 ```
 
-The `.ci/run` above took 14 min 47 s on this machine (8 cores, 87.9 min of CPU: 5239 s user and 34 s system), which puts a run on 2 cores at about 45 to 50 min by estimate (not run). Runs of single benches at tt outside CI (`signoff sim signoff/wadosc.toml BENCH --corner tt`) took about 56 s of CPU for push, 73 s for railstep, 84 s for railstart_brownout (with the planted kick fault applied) and 4 s for railloop. Every simulation runs with a charge tolerance of 1e-16, without which the kit's MOS models stop at flip-flop edges (doc/notes/charge-tolerance.md).
+The `.ci/run` above took 14 min 47 s on this machine (8 cores, 87.9 min of CPU: 5239 s user and 34 s system), which puts a run on 2 cores at about 45 to 50 min by estimate (not run). The last run before landing, on a clean clone of 088cf95 with the same netlists and benches, took 23 min 2 s and 115.5 min of CPU (6886 s user and 47 s system) on the same machine and gave the same figures, so the time of a run here varies by half again between runs. Runs of single benches at tt outside CI (`signoff sim signoff/wadosc.toml BENCH --corner tt`) took about 56 s of CPU for push, 73 s for railstep, 84 s for railstart_brownout (with the planted kick fault applied) and 4 s for railloop. Every simulation runs with a charge tolerance of 1e-16, without which the kit's MOS models stop at flip-flop edges (doc/notes/charge-tolerance.md).
 
 ## Tools
 
