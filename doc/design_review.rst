@@ -298,3 +298,8 @@ Once the regulated rail met its stretch row and every locked row, the rail as bu
      - low
      - The term that the fit on the rail misses comes with the model work of the trim bank.
      - ``model`` bench, locked row ``model_freq``.
+   * - DR40
+     - The datasheet and README claimed a first period within 1% after any enable, vreg without overshoot, a start within 3 us everywhere and pushing under 1%/V.
+     - low
+     - Narrowed to where they hold.
+     - The electrical table and doc/crossings.md.

@@ -42,7 +42,7 @@ en may be tied to vdd. The rail then comes up with the supply, and its flag good
 
 ## Operation
 
-While en is low, en_b is high, every header is off, each switched rail is pulled to vss, the clamp holds clk low and the kick node is held at vss. When en rises, en_b falls at once and the ring rail starts: a self-biased reference with its own start-up, a stack of three long NMOS diodes charged from below, an error amplifier and a PMOS pass device bring vreg up to its level from below. The flag good rises once the reference carries a real current and the stack is charged. en_d follows good and steps the kick capacitor, so the kick NMOS holds p1 low for about 0.3 us and the ring leaves its symmetric point from a known side. The divide-by-two is held in reset until en_d is high and the kick is over, so the first clk rise comes from the ring.
+While en is low, en_b is high, every header is off, each switched rail is pulled to vss, the clamp holds clk low and the kick node is held at vss. When en rises, en_b falls at once and the ring rail starts: a self-biased reference with its own start-up, a stack of three long NMOS diodes with a timed charge, an error amplifier and a PMOS pass device bring vreg up to its level, which it can overshoot at enable. The flag good rises once the reference carries a real current and the stack is charged. en_d follows good and steps the kick capacitor, so the kick NMOS holds p1 low for about 0.3 us and the ring leaves its symmetric point from a known side. The divide-by-two is held in reset until en_d is high and the kick is over, so the first clk rise comes from the ring.
 
 A falling en is sampled at the next falling edge of clk, so the last high phase is whole and the disable has a whole low phase to finish. If clk is stuck, a time-out of about 3.6 us at tt disables the macro all the same.
 

@@ -1,8 +1,8 @@
 # wadosc 1 MHz housekeeping clock
 
-wadosc is a 1 MHz clock macro for the housekeeping logic of power-management chips on IHP SG13G2. It runs from a single 1.08 to 1.32 V supply on sg13_lv devices over -40 to 105 C, draws about 5.6 uA while running and about 40 nA when disabled at the fast and hot corner, and needs no bias, reference or trim from outside. The clock starts within about 3 us of the enable, and its duty cycle is 50% by construction. These figures are those of the electrical table, which names the run that made them.
+wadosc is a 1 MHz clock macro for the housekeeping logic of power-management chips on IHP SG13G2. It runs from a single 1.08 to 1.32 V supply on sg13_lv devices over -40 to 105 C, draws about 5.6 uA while running and about 40 nA when disabled at the fast and hot corner, and needs no bias, reference or trim from outside. At tt, ss_cold and ff_hot the clock starts within about 3 us of the enable, and slow devices at 1.08 V and 105 C start later (3.27 us in the crossings run, doc/crossings.md). Its duty cycle is 50% by construction. The other figures are those of the electrical table, which names the run that made them.
 
-A three-stage ring of resistor-loaded NMOS common-source stages runs at 2 MHz. Each stage node carries a MIM capacitor, so the frequency is set by the kit's rhigh resistors and cap_cmim capacitors rather than by transistor delay. The ring runs from its own regulated rail, vreg, which a linear regulator in the macro holds at a level that tracks the ring NMOS, so the frequency moves well under 1%/V over the supply range. A differential buffer compares two mid-taps of the ring, so its threshold follows the ring's own level, and a divide-by-two turns the ring's two crossings per period into a clock of 50% duty. The enable opens PMOS headers in every current path, starts the ring with a one-shot kick once the rail is up, and takes the macro down only at a falling clock edge.
+A three-stage ring of resistor-loaded NMOS common-source stages runs at 2 MHz. Each stage node carries a MIM capacitor, so the frequency is set by the kit's rhigh resistors and cap_cmim capacitors rather than by transistor delay. The ring runs from its own regulated rail, vreg, which a linear regulator in the macro holds at a level that tracks the ring NMOS, so the frequency moves by 1.25%/V over the supply range at tt (pushing in the electrical table), and more at the hot end and with fast devices. A differential buffer compares two mid-taps of the ring, so its threshold follows the ring's own level, and a divide-by-two turns the ring's two crossings per period into a clock of 50% duty. The enable opens PMOS headers in every current path, starts the ring with a one-shot kick once the rail is up, and takes the macro down only at a falling clock edge.
 
 ## Block diagram
 
@@ -55,13 +55,13 @@ While en is low, en_b is high, every header is off, each switched rail is pulled
 
 ### Ring rail
 
-When en_b falls, the rail's reference starts and a timed extra charge brings the stack of three long NMOS diodes up from below, so vreg rises without overshoot. The error amplifier compares vreg, fed back through the port fb, with the top of the stack and drives the gate of the PMOS pass device. Because the stack is made of devices like the ring NMOS, vreg is highest at the slow and cold corner and lowest at the fast and hot one (about 0.94, 0.76 and 0.64 V at ss_cold, tt and ff_hot), which keeps the ring's stage gain within its rows. good rises once the reference carries a real current, the stack is charged and vreg is within reach of its level, and en_d, the kick and the divider's release wait for it. Every rise of en_b clears good at once, while the rail itself stays up through an en_b pulse shorter than about 0.5 us, so a short disable does not drain the ring's supply. The rail's own current is about 0.6 uA at tt.
+When en_b falls, the rail's reference starts and a timed extra charge brings the stack of three long NMOS diodes up to its level. vreg can overshoot at enable, and in a supply ramp with en tied high it overshot by 132 to 317 mV at the fast crossings at 1.32 V (doc/crossings.md). The error amplifier compares vreg, fed back through the port fb, with the top of the stack and drives the gate of the PMOS pass device. Because the stack is made of devices like the ring NMOS, vreg is highest at the slow and cold corner and lowest at the fast and hot one (about 0.94, 0.76 and 0.64 V at ss_cold, tt and ff_hot), which keeps the ring's stage gain within its rows. good rises once the reference carries a real current, the stack is charged and vreg is within reach of its level, and en_d, the kick and the divider's release wait for it. Every rise of en_b clears good at once, while the rail itself stays up through an en_b pulse shorter than about 0.5 us, so a short disable does not drain the ring's supply. The rail's own current is about 0.6 uA at tt.
 
 The rail regulates slow changes of vdd well (vreg_line in the electrical table), but it passes fast supply steps. The rejection from vdd to vreg is about 40 dB at low frequency at tt and falls to about 1 dB near 1.6 MHz, so a 0.24 V step in 100 ns moves the clk period by about 7% for a few periods (rail_rejection and rail_step, which are not met yet).
 
 ### First edge
 
-The ring grows from the kick and reaches full swing within a few periods. The first full-swing clk rise follows the rise of en by about 1.5 to 3 us over the corners (first_edge in the electrical table), most of it the start of the rail, far inside the 20 us that the specification allows. The first full period is within 1% of the settled period (first_period). Every high pulse from the first one on is whole, because the divider counts only crossings of the two mid-taps.
+The ring grows from the kick and reaches full swing within a few periods. The first full-swing clk rise follows the rise of en by about 1.5 to 3 us over the corners (first_edge in the electrical table), most of it the start of the rail, far inside the 20 us that the specification allows. From a settled disabled state the first full period is within 1% of the settled period (first_period). Enabled soon after the supply's ramp it can be shorter, and it misses 1% at fast devices, 1.32 V and -40 C. Every high pulse from the first one on is whole, because the divider counts only crossings of the two mid-taps.
 
 ![Start-up at tt](startup_tt.png)
 
@@ -140,7 +140,7 @@ The frequency against supply and against temperature comes from the sweeps recor
 
 ![Frequency against temperature](freq_temperature.png)
 
-These curves were made at commit 214cd58, before the ring rail. `make sweeps` with the rail, run at 32d4f0e, stopped at ff, 1.2 V, -40 C, where the stage characterization's operating point did not converge (doc/notes/rail-operating-point-ff-cold.md), so the curves have not been redrawn. They show the ring on the raw supply, which pushed the frequency by about 56%/V. With the rail the pushing at tt is under 1%/V (pushing in the electrical table). Over temperature the frequency rises by about 16% at tt, because the rhigh resistance falls with temperature (from 641 to 458 kOhm at tt between -40 and 105 C, as fitted in that sweep run). The rail falls by about 1.1 mV/K and takes only part of that out, so the drift row at tt is not met: in the CI run the frequency at tt was 0.919, 0.995 and 1.118 MHz at -40, 27 and 105 C (drift in the electrical table).
+These curves were made at commit 214cd58, before the ring rail. `make sweeps` with the rail, run at 32d4f0e, stopped at ff, 1.2 V, -40 C, where the stage characterization's operating point did not converge (doc/notes/rail-operating-point-ff-cold.md), so the curves have not been redrawn. They show the ring on the raw supply, which pushed the frequency by about 56%/V. With the rail the pushing is 1.25%/V at tt (pushing in the electrical table), and more at the hot end and with fast devices. Over temperature the frequency rises by about 16% at tt, because the rhigh resistance falls with temperature (from 641 to 458 kOhm at tt between -40 and 105 C, as fitted in that sweep run). The rail falls by about 1.1 mV/K and takes only part of that out, so the drift row at tt is not met: in the CI run the frequency at tt was 0.919, 0.995 and 1.118 MHz at -40, 27 and 105 C (drift in the electrical table).
 
 ![Supply rejection of the ring rail at tt](rail_rejection.png)
 
@@ -187,4 +187,4 @@ The core is drawn by layout/wadosc_core.py from the kit's SG13_dev PCells and me
 
 ## Integration
 
-The macro needs vdd within 1.08 to 1.32 V and the substrate at vss. clk should drive no more than 20 fF, for example one buffer placed next to the macro. Slow supply changes move the clock by well under 1%/V, but the rail does not yet reject fast steps or converter ripple near 1 MHz, so vdd should be filtered or taken from a quiet regulator.
+The macro needs vdd within 1.08 to 1.32 V and the substrate at vss. clk should drive no more than 20 fF, for example one buffer placed next to the macro. Slow supply changes move the clock by 1.25%/V at tt, and more at the hot end and with fast devices. The rail does not yet reject fast steps or converter ripple near 1 MHz, so vdd should be filtered or taken from a quiet regulator.
