@@ -299,7 +299,7 @@ Once the regulated rail met its stretch row and every locked row, the rail as bu
      - The term that the fit on the rail misses comes with the model work of the trim bank.
      - ``model`` bench, locked row ``model_freq``.
    * - DR40
-     - The datasheet and README claimed a first period within 1% after any enable, vreg without overshoot, a start within 3 us everywhere and pushing under 1%/V.
+     - Docs claimed a 1% first period after any enable, no vreg overshoot, a 3 us start everywhere and pushing under 1%/V.
      - low
      - Narrowed to where they hold.
-     - The electrical table and doc/crossings.md.
+     - doc/crossings.md and push; no bench enables just after the supply ramp.

@@ -1,6 +1,6 @@
 # wadosc 1 MHz housekeeping clock
 
-wadosc is a 1 MHz clock macro for the housekeeping logic of power-management chips on IHP SG13G2. It runs from a single 1.08 to 1.32 V supply on sg13_lv devices over -40 to 105 C, draws about 5.6 uA while running and about 40 nA when disabled at the fast and hot corner, and needs no bias, reference or trim from outside. At tt, ss_cold and ff_hot the clock starts within about 3 us of the enable, and slow devices at 1.08 V and 105 C start later (3.27 us in the crossings run, doc/crossings.md). Its duty cycle is 50% by construction. The other figures are those of the electrical table, which names the run that made them.
+wadosc is a 1 MHz clock macro for the housekeeping logic of power-management chips on IHP SG13G2. It runs from a single 1.08 to 1.32 V supply on sg13_lv devices over -40 to 105 C, draws about 5.6 uA while running and about 40 nA when disabled at the fast and hot corner, and needs no bias, reference or trim from outside. At tt, ss_cold and ff_hot the clock starts within about 3 us of the enable, and slow devices at 1.08 V and 105 C start later (3.27 us in the crossings run at 9202175, doc/crossings.md). Its duty cycle is 50% by construction. The other figures are those of the electrical table, which names the run that made them.
 
 A three-stage ring of resistor-loaded NMOS common-source stages runs at 2 MHz. Each stage node carries a MIM capacitor, so the frequency is set by the kit's rhigh resistors and cap_cmim capacitors rather than by transistor delay. The ring runs from its own regulated rail, vreg, which a linear regulator in the macro holds at a level that tracks the ring NMOS, so the frequency moves by 1.25%/V over the supply range at tt (pushing in the electrical table), and more at the hot end and with fast devices. A differential buffer compares two mid-taps of the ring, so its threshold follows the ring's own level, and a divide-by-two turns the ring's two crossings per period into a clock of 50% duty. The enable opens PMOS headers in every current path, starts the ring with a one-shot kick once the rail is up, and takes the macro down only at a falling clock edge.
 
@@ -55,7 +55,7 @@ While en is low, en_b is high, every header is off, each switched rail is pulled
 
 ### Ring rail
 
-When en_b falls, the rail's reference starts and a timed extra charge brings the stack of three long NMOS diodes up to its level. vreg can overshoot at enable, and in a supply ramp with en tied high it overshot by 132 to 317 mV at the fast crossings at 1.32 V (doc/crossings.md). The error amplifier compares vreg, fed back through the port fb, with the top of the stack and drives the gate of the PMOS pass device. Because the stack is made of devices like the ring NMOS, vreg is highest at the slow and cold corner and lowest at the fast and hot one (about 0.94, 0.76 and 0.64 V at ss_cold, tt and ff_hot), which keeps the ring's stage gain within its rows. good rises once the reference carries a real current, the stack is charged and vreg is within reach of its level, and en_d, the kick and the divider's release wait for it. Every rise of en_b clears good at once, while the rail itself stays up through an en_b pulse shorter than about 0.5 us, so a short disable does not drain the ring's supply. The rail's own current is about 0.6 uA at tt.
+When en_b falls, the rail's reference starts and a timed extra charge brings the stack of three long NMOS diodes up to its level. vreg can overshoot at enable, and in a supply ramp with en tied high it overshot by 132 to 317 mV at the fast crossings at 1.32 V (crossings run at 9202175, doc/crossings.md). The error amplifier compares vreg, fed back through the port fb, with the top of the stack and drives the gate of the PMOS pass device. Because the stack is made of devices like the ring NMOS, vreg is highest at the slow and cold corner and lowest at the fast and hot one (about 0.94, 0.76 and 0.64 V at ss_cold, tt and ff_hot), which keeps the ring's stage gain within its rows. good rises once the reference carries a real current, the stack is charged and vreg is within reach of its level, and en_d, the kick and the divider's release wait for it. Every rise of en_b clears good at once, while the rail itself stays up through an en_b pulse shorter than about 0.5 us, so a short disable does not drain the ring's supply. The rail's own current is about 0.6 uA at tt.
 
 The rail regulates slow changes of vdd well (vreg_line in the electrical table), but it passes fast supply steps. The rejection from vdd to vreg is about 40 dB at low frequency at tt and falls to about 1 dB near 1.6 MHz, so a 0.24 V step in 100 ns moves the clk period by about 7% for a few periods (rail_rejection and rail_step, which are not met yet).
 
